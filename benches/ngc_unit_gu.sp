@@ -1,0 +1,71 @@
+ngc_unit: per-side conductance at the VGND pins under differential drive
+* The run folder holds models.spice (the kit at one corner, .temp and .param vdd),
+* params.spice (the cell's sizes, for the bias replicas), bias.spice (.param itail and
+* vsrc: the tool's current for this corner and the pair's source voltage) and dut.spice
+* (ngc_unit: the xschem netlist or signoff's extracted netlist).
+.include models.spice
+.include params.spice
+.include bias.spice
+.include dut.spice
+
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+
+* Bias from ideal references through replicas of the cell's devices, each held by an
+* ideal servo at the bias the cell's device sees, so that the tool's per-corner current
+* reaches the cell without a mirror's error: the tail replica sinks itail with its drain
+* at vsrc, the load replica sources itail/2 into VDD/2, and the pair replica carries
+* itail/2 from VDD/2 to vsrc.
+.param vcm={vdd/2} servo=1e4
+Vcm vcm 0 {vcm}
+Vs vs 0 {vsrc}
+Itr vdd ntr {itail}
+XMTR ntr vbn 0 0 sky130_fd_pr__nfet_01v8_lvt W={tail_w} L={tail_l} nf=1 m={tail_m}
+Ebn vbn 0 ntr vs {servo}
+Ilr nlr 0 {itail/2}
+XMLR nlr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W={load_w} L={load_l} nf=1 m={load_m}
+Ebp vbp 0 nlr vcm {servo}
+Ipr vdd npr {itail/2}
+XMPR npr vbg vs 0 sky130_fd_pr__nfet_01v8_lvt W={pair_w} L={pair_l} nf=1 m={pair_m}
+Ebg vbg 0 npr vcm {servo}
+.nodeset v(vbn)=0.5 v(vbp)={vdd-0.5} v(vbg)={vsrc+0.45}
+
+* The virtual grounds at VDD/2, driven 0.5 V each in antiphase (1 V differential).
+Vp vgndp 0 dc {vcm} ac 0.5
+Vn vgndn 0 dc {vcm} ac 0.5 180
+X1 vgndp vgndn en vbn vbp vbg vdd 0 ngc_unit
+
+.control
+set num_threads=1
+* cell on
+op
+echo "v_vbg = $&v(vbg)"
+echo "v_vbn = $&v(vbn)"
+echo "v_vbp = $&v(vbp)"
+let idc_vgndp_on = -i(vp)
+let idd_on = -i(vdd)
+echo "idc_vgndp_on = $&idc_vgndp_on"
+echo "idd_on = $&idd_on"
+ac lin 1 1meg 1meg
+* i(vp) flows from vgndp through the source, so the cell takes -i(vp); a negative
+* conductance makes that current oppose the drive, and g_u is its magnitude.
+let g_u_on = real(i(vp))/0.5
+let c_vgnd_on = -imag(i(vp))/0.5/(2*pi*1e6)
+echo "g_u_on = $&g_u_on"
+echo "c_vgnd_on = $&c_vgnd_on"
+* the coupling's high-pass corner, from the conductance against frequency
+ac dec 10 1e-5 1e6
+let g_u_f = real(i(vp))/0.5
+wrdata hp_sweep.txt g_u_f
+* cell off
+alter ven dc=0
+op
+let idc_vgndp_off = -i(vp)
+echo "idc_vgndp_off = $&idc_vgndp_off"
+ac lin 1 1meg 1meg
+let g_u_off = real(i(vp))/0.5
+let c_vgnd_off = -imag(i(vp))/0.5/(2*pi*1e6)
+echo "g_u_off = $&g_u_off"
+echo "c_vgnd_off = $&c_vgnd_off"
+.endc
+.end

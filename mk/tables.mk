@@ -1,0 +1,20 @@
+# gm/ID tables (architecture, section 3; DR-5): one ngspice run per device and process
+# corner under build/tables/, one thread each, as many at once as this machine has CPUs.
+# The tables are rebuilt here and never committed.
+TABLES_OUT ?= build/tables
+TABLES_WORKERS ?= $(shell nproc)
+
+tables:
+	$(WANGLE) tables --out $(TABLES_OUT) --workers $(TABLES_WORKERS)
+
+# The trimmed table that tests/test_lookup.py reads: nfet_01v8_lvt, tt, 27 C, three L of
+# the 0.5 to 1 um bin, a VGS subset. It is committed; rebuild it only when the table
+# format or the kit changes.
+TABLE_CASE := tests/cases/table_small
+.PHONY: table-case
+table-case:
+	$(WANGLE) tables --out build/table-case --workers 1 --devices nfet_01v8_lvt --processes tt \
+	  --temps 27 --lengths 0.5,0.63,0.794 --vds 0.3,0.6 --vsb 0,0.2 --vgs 0.3:0.8:0.01 \
+	  --noise-vgs 0.3:0.8:0.05
+	mkdir -p $(TABLE_CASE)
+	cp build/table-case/nfet_01v8_lvt_tt.csv build/table-case/nfet_01v8_lvt_tt_noise.csv $(TABLE_CASE)/

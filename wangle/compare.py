@@ -1,0 +1,147 @@
+"""wangle compare: the tool's predictions beside ngspice, schematic and extracted.
+
+For ngc_unit (architecture, section 4.4; design-review finding DR-4): the g_u bench at
+every corner of the limits file, on the xschem netlist and on signoff's extracted
+netlist, each with the bench's ideal reference current set to the tool's current for
+that corner. The predicted column is never overwritten; each view has its own.
+"""
+from __future__ import annotations
+
+import argparse
+import csv
+import os
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import measure, sim
+from .spec import load_bbtia
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "ngc_unit_gu.sp"
+PARAMS = ROOT / "design" / "ngc_unit" / "ngc_unit_params.spice"
+PREDICTED = ROOT / "design" / "ngc_unit" / "predicted.csv"
+VIEWS = {
+    "schematic": ROOT / "build" / "netlist" / "ngc_unit.sim.spice",
+    "extracted": ROOT / "build" / "extracted" / "ngc_unit.spice",
+}
+# the figures the g_u bench prints, and the predicted.csv figure each is held against
+BENCH_FIGURES = ("g_u_on", "g_u_off", "c_vgnd_on", "c_vgnd_off", "idc_vgndp_on", "idc_vgndp_off", "idd_on")
+TOLERANCE = 0.05  # the issue's bar: predicted within 5% of schematic and extracted
+
+
+def read_predicted(path: Path = PREDICTED) -> dict[tuple[str, str], dict]:
+    """(figure, corner) -> row of predicted.csv."""
+    try:
+        with open(path, newline="") as fh:
+            rows = list(csv.DictReader(row for row in fh if not row.startswith("#")))
+    except OSError as exc:
+        raise sim.SimError(f"{path}: cannot read: {exc.strerror}") from exc
+    need = {"figure", "corner", "predicted", "unit", "method"}
+    if not rows or not need <= set(rows[0]):
+        raise sim.SimError(f"{path}: no rows with columns {sorted(need)}")
+    out = {}
+    for r in rows:
+        try:
+            r["predicted"] = float(r["predicted"])
+        except ValueError as exc:
+            raise sim.SimError(f"{path}: figure {r['figure']} at {r['corner']}: "
+                               f"predicted {r['predicted']!r} is not a number") from exc
+        out[(r["figure"], r["corner"])] = r
+    return out
+
+
+def run_bench(view: str, netlist: Path, corner, itail: float, vsrc: float, folder: Path) -> dict:
+    """One g_u bench run: both cell states and the high-pass sweep, in its own folder."""
+    if not netlist.is_file():
+        raise sim.SimError(f"{view} netlist {netlist} is missing: build it first")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "models.spice").write_text(sim.header(corner, f"ngc_unit g_u, {view}"))
+    shutil.copy(PARAMS, folder / "params.spice")
+    (folder / "bias.spice").write_text(f".param itail={itail:.6e} vsrc={vsrc:.6g}\n")
+    shutil.copy(netlist, folder / "dut.spice")
+    out = sim.run(BENCH.read_text(), folder, "ngc_unit_gu")
+    found = sim.values(out)
+    got = dict(zip(BENCH_FIGURES, sim.need(found, BENCH_FIGURES, f"{folder}/ngc_unit_gu.log")))
+    got["f_hp"] = measure.highpass_corner(measure.read_sweep(folder / "hp_sweep.txt"), got["g_u_on"])
+    return got
+
+
+def ratio(a: float, b: float) -> float:
+    return a / b if b else float("nan")
+
+
+def cli(argv: list[str]) -> int:
+    ap = argparse.ArgumentParser(prog="wangle compare")
+    ap.add_argument("spec")
+    ap.add_argument("--views", default="schematic,extracted")
+    ap.add_argument("--workers", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--out", default=str(ROOT / "build" / "compare"))
+    args = ap.parse_args(argv)
+    spec = load_bbtia(args.spec)
+    predicted = read_predicted()
+    views = [v for v in args.views.split(",") if v]
+    for v in views:
+        if v not in VIEWS:
+            raise sim.SimError(f"unknown view {v!r} (known: {', '.join(VIEWS)})")
+    jobs = []
+    for corner in spec.limits.corners:
+        itail = predicted[("itail", corner.name)]["predicted"]
+        vsrc = predicted[("vsrc", corner.name)]["predicted"]
+        for v in views:
+            jobs.append((v, corner, itail, vsrc))
+    with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
+        results = list(pool.map(lambda j: run_bench(j[0], VIEWS[j[0]], j[1], j[2], j[3],
+                                                    Path(args.out) / f"{j[1].name}_{j[0]}"), jobs))
+    measured = {(j[0], j[1].name): r for j, r in zip(jobs, results)}
+    return report(spec, predicted, measured, views)
+
+
+# predicted.csv figure -> bench figure, scale for printing, unit as printed
+SHOWN = [
+    ("g_u", "g_u_on", 1e3, "mS"),
+    ("g_u_off", "g_u_off", 1e3, "mS"),
+    ("c_vgnd_off", "c_vgnd_off", 1e15, "fF"),
+    ("c_vgnd_on", "c_vgnd_on", 1e15, "fF"),
+    ("f_hp", "f_hp", 1.0, "Hz"),
+]
+
+
+def report(spec, predicted, measured, views) -> int:
+    lines = []
+    misses = []
+    rows_csv = []
+    for fig, bench_fig, scale, unit in SHOWN:
+        lines.append(f"\n{fig} ({unit})")
+        head = f"{'corner':8} {'predicted':>10}" + "".join(f" {v:>10} {'ratio':>6}" for v in views)
+        lines.append(head)
+        for corner in spec.limits.corners:
+            p = predicted.get((fig, corner.name))
+            pv = p["predicted"] if p else float("nan")
+            cells = f"{corner.name:8} {pv * scale:10.4g}"
+            row = {"figure": fig, "corner": corner.name, "unit": unit, "predicted": pv * scale}
+            for v in views:
+                mv = measured[(v, corner.name)][bench_fig]
+                r = ratio(pv, mv)
+                cells += f" {mv * scale:10.4g} {r:6.3f}"
+                row[v] = mv * scale
+                row[f"ratio_{v}"] = r
+                if fig == "g_u" and not abs(r - 1) <= TOLERANCE:
+                    misses.append(f"g_u at {corner.name}: predicted/{v} = {r:.3f}, outside 1 +- {TOLERANCE}")
+            rows_csv.append(row)
+            lines.append(cells)
+    text = "\n".join(lines)
+    print(text)
+    out = ROOT / "build" / "compare" / "ngc_unit.csv"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    with open(out, "w", newline="") as fh:
+        w = csv.DictWriter(fh, fieldnames=list(rows_csv[0]))
+        w.writeheader()
+        w.writerows(rows_csv)
+    if misses:
+        print("\nmisses (g_u within 5%):")
+        for m in misses:
+            print("  " + m)
+    else:
+        print(f"\ng_u: predicted within {TOLERANCE:.0%} of every view at every corner")
+    return 0

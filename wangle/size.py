@@ -1,0 +1,458 @@
+"""wangle size: size ngc_unit from the gm/ID tables and predict its figures per corner.
+
+The unit cell (architecture, section 4.4; DR-1, DR-4): an nfet_01v8_lvt pair whose
+gates are coupled through cap_mim_m3_1 capacitors to the opposite virtual ground and
+biased at vbg through pfet pseudo-resistors; a tail nfet sinks itail from the common
+source, held at VSRC_V by the bias; pfet loads return itail/2 to each VGND, so the cell
+takes no DC current from VGND. Its net per-side conductance under differential drive is
+
+    g_u = k*gm - gds_pair - gds_load,   k = (C - Cgd)/(C + Cgg + c_par)
+
+The sizing chooses the pair's L and gm/ID at tt for the least current that gives g_u
+with C at most C_MAX_F, then solves, at every corner of the limits file, the current
+that gives g_u there: what the constant-gm bias must deliver. Every stack's headroom is
+checked at every corner, and a stack that does not fit is refused.
+"""
+from __future__ import annotations
+
+import argparse
+import csv
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit, lookup, theory
+from .sim import SimError
+from .spec import BbtiaSpec, Corner, load_bbtia
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "design" / "ngc_unit"
+
+NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
+# the pair's common source: the tail's VDS, and the pair's VDS is VGND less this
+VSRC_V = 0.2
+# headroom each device keeps beyond its vdsat, at every corner
+MARGIN_V = 0.05
+# the bias block (issue "ngc_array with its constant-gm bias") makes vbg and vbn with a
+# pfet source above them and vbp with an nfet sink below: each needs this much room
+BIAS_ROOM_V = 0.15
+# coupling capacitor bound: two per cell and 63 cells, so the array's area is set here
+C_MAX_F = 0.3e-12
+# the array's share of the 5 mA supply row is 2.0 mA at code 63 (architecture, 12)
+I_UNIT_MAX_A = 2.0e-3 / 63
+PAIR_L_UM = (0.25, 0.35, 0.5, 0.63, 0.794, 1.0)
+PAIR_GM_ID = tuple(x / 2 for x in range(16, 45))  # 8 to 22 /V, off the tables' weak-inversion edge
+LOAD_L_UM = 2.0
+LOAD_GM_ID = 8.0
+TAIL_L_UM = 1.0
+TAIL_GM_ID = 12.0
+FINGER_MAX_UM = 4.0
+GRID_UM = 0.01
+SWN = (0.42, 0.15)  # switch and inverter nfet W, L (um)
+SWP = (0.42, 0.35)  # switch and inverter pfet W, L; pfet_01v8_lvt needs L >= 0.35 um
+RB = (0.42, 1.0)    # pseudo-resistor pfet W, L
+# ngspice puts GMIN across every junction: across the pseudo-resistor's drain junction
+# it is in parallel with the channel, which matters only where the channel is off
+NGSPICE_GMIN_S = 1e-12
+K_B, Q_E = 1.380649e-23, 1.602176634e-19
+# the tables' folder; None is make tables' build/tables
+TABLES: Path | None = None
+
+
+def op(device: str, corner: Corner, l_um: float, vds_v: float, vsb_v: float, **by) -> lookup.OpPoint:
+    return lookup.lookup(device, corner.process, corner.temp, l_um, vds_v, vsb_v, folder=TABLES, **by)
+
+
+class SizeError(SimError):
+    """A sizing the tool refuses: a stack that does not fit, or no size that meets."""
+
+
+@dataclass
+class Fingers:
+    w: float   # um per finger
+    m: int     # fingers (parallel devices)
+
+    @property
+    def total(self) -> float:
+        return self.w * self.m
+
+
+def fingers(w_total: float, w_min: float = 0.42) -> Fingers:
+    """Split a width into equal fingers of at most FINGER_MAX_UM, never below w_min."""
+    m = max(1, math.ceil(w_total / FINGER_MAX_UM - 1e-9))
+    w = max(w_min, math.ceil(w_total / m / GRID_UM - 1e-9) * GRID_UM)
+    return Fingers(round(w, 2), m)
+
+
+@dataclass
+class Sizes:
+    pair_l: float
+    pair: Fingers
+    tail_l: float
+    tail: Fingers
+    load_l: float
+    load: Fingers
+    cc_side: float  # square MIM, um
+    pair_gm_id: float = 0.0   # the pair's gm/ID at tt, 1/V
+    pair_id_w: float = 0.0    # the pair's current density at tt, A/um
+
+    def params(self) -> dict[str, float]:
+        return {
+            "pair_w": self.pair.w, "pair_l": self.pair_l, "pair_m": self.pair.m,
+            "tail_w": self.tail.w, "tail_l": self.tail_l, "tail_m": self.tail.m,
+            "load_w": self.load.w, "load_l": self.load_l, "load_m": self.load.m,
+            "cc_w": self.cc_side, "cc_l": self.cc_side,
+            "rb_w": RB[0], "rb_l": RB[1],
+            "swn_w": SWN[0], "swn_l": SWN[1], "swp_w": SWP[0], "swp_l": SWP[1],
+        }
+
+
+@dataclass
+class CornerPoint:
+    corner: Corner
+    itail: float
+    g_u: float
+    k: float
+    gm: float
+    gds_pair: float
+    gds_load: float
+    vbg: float
+    vbn: float
+    vbp: float
+    c_vgnd_on: float
+    c_vgnd_off: float
+    f_hp: float
+    g_u_fixed_i: float          # g_u with tt's current held (no constant-gm bias)
+    headroom: dict[str, float] = field(default_factory=dict)
+
+
+def vcm(corner: Corner) -> float:
+    return corner.vdd / 2
+
+
+def pair_op(corner: Corner, l_um: float, **by) -> lookup.OpPoint:
+    return op(NFET, corner, l_um, vcm(corner) - VSRC_V, VSRC_V, **by)
+
+
+def load_op(corner: Corner, l_um: float, **by) -> lookup.OpPoint:
+    return op(PFET, corner, l_um, corner.vdd - vcm(corner), 0.0, **by)
+
+
+def tail_op(corner: Corner, l_um: float, **by) -> lookup.OpPoint:
+    return op(NFET, corner, l_um, VSRC_V, 0.0, **by)
+
+
+def gate_caps(p: lookup.OpPoint, w: float) -> tuple[float, float]:
+    """(Cgg, Cgd) of a pair device with overlaps, for W um."""
+    cgd = (p.cgd_f_um + p.cgdo_f_um) * w
+    cgg = (p.cgg_f_um + p.cgdo_f_um + p.cgso_f_um) * w
+    return cgg, cgd
+
+
+def rb_gate_par(corner: Corner) -> float:
+    """The pseudo-resistor's drain junction and overlap on the gate node (F)."""
+    p = op(PFET, corner, RB[1], 0.1, 0.0, vgs_v=0.0)
+    return (p.capbd_f_um + p.cgdo_f_um) * RB[0]
+
+
+def unit_g(corner: Corner, sizes_pair_w: float, pair_l: float, c_c: float, pair_id_w: float,
+           load_w: float, load_l: float) -> tuple[float, float, float, float, float, lookup.OpPoint]:
+    """g_u, k, gm, gds_pair, gds_load at one pair current density (A/um)."""
+    p = pair_op(corner, pair_l, id_a_um=pair_id_w)
+    w = sizes_pair_w
+    cgg, cgd = gate_caps(p, w)
+    k = theory.coupling_ratio(c_c, cgg, cgd, rb_gate_par(corner))
+    i_side = p.id_a_um * w
+    ld = load_op(corner, load_l, id_a_um=i_side / load_w)
+    gm, gds = p.gm_s_um * w, p.gds_s_um * w
+    gds_l = ld.gds_s_um * load_w
+    return theory.g_u(k, gm, gds, gds_l), k, gm, gds, gds_l, p
+
+
+def worst(items: dict[str, float], *, least: bool) -> tuple[str, float]:
+    """The key with the least (or greatest) value; ties go to the first."""
+    if not items:
+        raise SizeError("no values to pick a worst from")
+    best = None
+    for key, value in items.items():
+        if math.isnan(value):
+            raise SizeError(f"{key}: value is not a number")
+        if best is None or (value < best[1] if least else value > best[1]):
+            best = (key, value)
+    return best
+
+
+def solve_current(corner: Corner, sizes: Sizes, target: float, c_c: float) -> float:
+    """Pair current density (A/um) that gives g_u = target at this corner, by bisection
+    on the logarithm of the density; g_u rises with the current."""
+    pw, lw = sizes.pair.total, sizes.load.total
+
+    def g(id_w):
+        return unit_g(corner, pw, sizes.pair_l, c_c, id_w, lw, sizes.load_l)[0]
+
+    # bracket: from a twentieth to twenty times tt's density at the sizing's gm/ID,
+    # each end stepped inward (at most 40 steps of 10%) until pair and load are both
+    # inside their tables at this corner
+    tt = pair_op(corner, sizes.pair_l, gm_id=sizes.pair_gm_id) if corner.name == "tt" else None
+    mid0 = math.log(sizes.pair_id_w if tt is None else tt.id_a_um)
+    ends = []
+    for step in (+0.1, -0.1):
+        x = mid0 - math.copysign(math.log(20), step)
+        for _ in range(40):
+            try:
+                ends.append((x, g(math.exp(x))))
+                break
+            except lookup.TableError:
+                x += step
+        else:
+            raise SizeError(f"{corner.name}: no current of the pair keeps pair and load inside their tables")
+    (lo, g_lo), (hi, g_hi) = ends
+    if not g_lo <= target <= g_hi:
+        raise SizeError(f"{corner.name}: g_u {target * 1e3:g} mS is out of reach: the pair gives "
+                        f"{g_lo * 1e3:.4g} to {g_hi * 1e3:.4g} mS within its tables")
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        if g(math.exp(mid)) < target:
+            lo = mid
+        else:
+            hi = mid
+    return math.exp((lo + hi) / 2)
+
+
+def choose(spec: BbtiaSpec) -> Sizes:
+    """The pair's L and gm/ID at tt for the least tail current, C at most C_MAX_F."""
+    tt = spec.limits.corner("tt")
+    target = spec.g_u_s
+    c_c = C_MAX_F
+    side = cap_side(c_c, tt.cap)
+    c_c = kit.mim_cap(side, side, tt.cap)
+    best = None
+    for l in PAIR_L_UM:
+        for gm_id in PAIR_GM_ID:
+            p = pair_op(tt, l, gm_id=gm_id)
+            ld = load_op(tt, LOAD_L_UM, gm_id=LOAD_GM_ID)
+            # solve W: g_u = W*(k(W)*gm_w - gds_w) - W*id_w*gds_id_load; k falls with W
+            w = 1.0
+            for _ in range(50):
+                cgg, cgd = gate_caps(p, w)
+                k = theory.coupling_ratio(c_c, cgg, cgd, rb_gate_par(tt))
+                per_w = k * p.gm_s_um - p.gds_s_um - p.id_a_um * (ld.gds_s_um / ld.id_a_um)
+                if per_w <= 0:
+                    w = math.inf
+                    break
+                w_new = target / per_w
+                if abs(w_new - w) < 1e-6 * w:
+                    w = w_new
+                    break
+                w = w_new
+            if not math.isfinite(w) or w > 400:
+                continue
+            itail = 2 * p.id_a_um * w
+            if best is None or itail < best[0]:
+                best = (itail, l, gm_id, w)
+    if best is None:
+        raise SizeError("no pair length and gm/ID gives the target g_u with the coupling bound")
+    itail, l, gm_id, w = best
+    pair = fingers(w)
+    i_side = itail / 2
+    ld = load_op(tt, LOAD_L_UM, gm_id=LOAD_GM_ID)
+    load = fingers(i_side / ld.id_a_um)
+    tl = tail_op(tt, TAIL_L_UM, gm_id=TAIL_GM_ID)
+    tail = fingers(itail / tl.id_a_um)
+    for name, dev, f, l_um in (("pair", NFET, pair, l), ("load", PFET, load, LOAD_L_UM),
+                               ("tail", NFET, tail, TAIL_L_UM)):
+        kit.check(dev, f.w, l_um)
+    return Sizes(l, pair, TAIL_L_UM, tail, LOAD_L_UM, load, side, gm_id,
+                 pair_op(tt, l, gm_id=gm_id).id_a_um)
+
+
+def cap_side(c_f: float, cap_corner: str = "nom") -> float:
+    """Side (um, on the 0.01 um grid) of the square cap_mim_m3_1 nearest below c_f."""
+    ca, dw = kit.mim_constants(cap_corner)
+    side = math.sqrt(c_f / ca) - dw
+    return math.floor(side / GRID_UM + 1e-9) * GRID_UM
+
+
+def characterise(spec: BbtiaSpec, sizes: Sizes) -> list[CornerPoint]:
+    """Per corner: the current for g_u, the bias voltages, capacitances, headroom."""
+    points = []
+    tt_id_w = None
+    for corner in [spec.limits.corner("tt")] + [c for c in spec.limits.corners if c.name != "tt"]:
+        c_c = kit.mim_cap(sizes.cc_side, sizes.cc_side, corner.cap)
+        pw, lw = sizes.pair.total, sizes.load.total
+        id_w = solve_current(corner, sizes, spec.g_u_s, c_c)
+        if tt_id_w is None:
+            tt_id_w = id_w
+        g, k, gm, gds, gds_l, p = unit_g(corner, pw, sizes.pair_l, c_c, id_w, lw, sizes.load_l)
+        g_fixed = unit_g(corner, pw, sizes.pair_l, c_c, tt_id_w, lw, sizes.load_l)[0]
+        itail = 2 * id_w * pw
+        ld = load_op(corner, sizes.load_l, id_a_um=itail / 2 / lw)
+        tl = tail_op(corner, sizes.tail_l, id_a_um=itail / sizes.tail.total)
+        vbg = VSRC_V + p.vgs_v
+        head = {
+            "tail": VSRC_V - tl.vdsat_v - MARGIN_V,
+            "pair": (vcm(corner) - VSRC_V) - p.vdsat_v - MARGIN_V,
+            "load": (corner.vdd - vcm(corner)) - ld.vdsat_v - MARGIN_V,
+            "vbg_bias": corner.vdd - vbg - BIAS_ROOM_V,
+            "vbn_bias": corner.vdd - tl.vgs_v - BIAS_ROOM_V,
+            "vbp_bias": (corner.vdd - ld.vgs_v) - BIAS_ROOM_V,
+        }
+        cgg, cgd = gate_caps(p, pw)
+        c_par = rb_gate_par(corner)
+        # on: own drain junction and intrinsic drain charge, Cgd across a gate moving
+        # -k*v, the coupling cap of the other gate across (1 - k)*v, the load's drain
+        c_on = ((p.capbd_f_um + p.cdd_f_um) * pw + cgd * (1 + k) + c_c * (1 - k)
+                + (ld.capbd_f_um + ld.cdd_f_um + ld.cgdo_f_um) * lw)
+        # off: pair and load at VGS = 0, the pair's source at about vbg less a threshold
+        po = pair_op(corner, sizes.pair_l, vgs_v=0.0)
+        lo = load_op(corner, sizes.load_l, vgs_v=0.0)
+        cgg_o, cgd_o = gate_caps(po, pw)
+        k_o = theory.coupling_ratio(c_c, cgg_o, cgd_o, c_par)
+        c_off = ((po.capbd_f_um + po.cdd_f_um) * pw + cgd_o * (1 + k_o) + c_c * (1 - k_o)
+                 + (lo.capbd_f_um + lo.cdd_f_um + lo.cgdo_f_um) * lw)
+        # high-pass: the pseudo-resistor at VSG = 0 conducts I0/(kT/q) near VSD = 0
+        rb = op(PFET, corner, RB[1], 0.1, 0.0, vgs_v=0.0)
+        vt = K_B * (corner.temp + 273.15) / Q_E
+        g_rb = rb.id_a_um * RB[0] / vt + NGSPICE_GMIN_S
+        f_hp = g_rb / (2 * math.pi * (c_c + cgg + c_par))
+        points.append(CornerPoint(corner, itail, g, k, gm, gds, gds_l, vbg, tl.vgs_v,
+                                  corner.vdd - ld.vgs_v, c_on, c_off, f_hp, g_fixed, head))
+    order = {c.name: i for i, c in enumerate(spec.limits.corners)}
+    return sorted(points, key=lambda p: order[p.corner.name])
+
+
+def fit_tail(spec: BbtiaSpec, sizes: Sizes) -> tuple[Sizes, list[CornerPoint]]:
+    """Widen the tail (10% a step, at most 30 steps) until its vdsat fits under the pair's
+    source at every corner: the corner with the most current sets it, not tt."""
+    for _ in range(30):
+        points = characterise(spec, sizes)
+        if min(p.headroom["tail"] for p in points) >= 0:
+            return sizes, points
+        sizes.tail = fingers(sizes.tail.total * 1.1)
+        kit.check(NFET, sizes.tail.w, sizes.tail_l)
+    return sizes, points
+
+
+def check_headroom(points: list[CornerPoint]) -> tuple[str, float]:
+    """Refuse a stack that does not fit at its worst corner; return the least headroom."""
+    flat = {f"{name} at {p.corner.name}": v for p in points for name, v in p.headroom.items()}
+    where, least = worst(flat, least=True)
+    if least < 0:
+        raise SizeError(f"ngc_unit: the {where.replace(' at ', ' stack does not fit at ')}: "
+                        f"{-least * 1e3:.0f} mV short (margin {MARGIN_V * 1e3:.0f} mV beyond vdsat)")
+    return where, least
+
+
+def check_current(points: list[CornerPoint]) -> tuple[str, float]:
+    where, most = worst({p.corner.name: p.itail for p in points}, least=False)
+    if most > I_UNIT_MAX_A:
+        raise SizeError(f"ngc_unit: {most * 1e6:.1f} uA at {where} is over the unit's share "
+                        f"{I_UNIT_MAX_A * 1e6:.1f} uA of the array's 2.0 mA")
+    return where, most
+
+
+GENERATOR = "generated by wangle size specs/bbtia.toml (wangle/size.py); do not edit"
+
+
+def write_params(sizes: Sizes, path: Path) -> None:
+    p = sizes.params()
+    lines = [f"* {GENERATOR}", "* ngc_unit sizes: lengths and widths in um (the kit's scale), m fingers"]
+    groups = [("pair_w", "pair_l", "pair_m"), ("tail_w", "tail_l", "tail_m"),
+              ("load_w", "load_l", "load_m"), ("cc_w", "cc_l"), ("rb_w", "rb_l"),
+              ("swn_w", "swn_l", "swp_w", "swp_l")]
+    for g in groups:
+        lines.append(".param " + " ".join(f"{k}={p[k]:g}" for k in g))
+    path.write_text("\n".join(lines) + "\n")
+
+
+FIGURES = [
+    # figure, unit, attribute or callable, method
+    ("g_u", "S", "g_u", "k*gm - gds_pair - gds_load from the tables at the corner's current"),
+    ("itail", "A", "itail", "tail current that gives g_u at this corner (bisection on the tables)"),
+    ("vsrc", "V", None, "the pair's common source, a design choice"),
+    ("k", "1", "k", "(C - Cgd)/(C + Cgg + c_par), overlaps included"),
+    ("gm", "S", "gm", "pair device gm from the tables"),
+    ("gds_pair", "S", "gds_pair", "pair device gds from the tables"),
+    ("gds_load", "S", "gds_load", "load pfet gds from the tables"),
+    ("vbg", "V", "vbg", "vsrc + VGS of the pair"),
+    ("vbn", "V", "vbn", "VGS of the tail"),
+    ("vbp", "V", "vbp", "VDD - VSG of the load"),
+    ("c_vgnd_on", "F", "c_vgnd_on", "junction, drain charge, Cgd*(1+k), C*(1-k), load drain"),
+    ("c_vgnd_off", "F", "c_vgnd_off", "the same with pair and loads at VGS = 0"),
+    ("g_u_off", "S", None, "a cell that is off has no gm: zero"),
+    ("f_hp", "Hz", "f_hp", "(I0/(kT/q) of the pseudo-resistor + ngspice's gmin)/(2 pi (C + Cgg + c_par))"),
+    ("g_u_fixed_i", "S", "g_u_fixed_i", "g_u with tt's current held: the spread a constant-gm bias removes"),
+]
+
+
+def predictions(points: list[CornerPoint]) -> list[dict]:
+    rows = []
+    for fig, unit, attr, method in FIGURES:
+        for p in points:
+            if fig == "vsrc":
+                v = VSRC_V
+            elif fig == "g_u_off":
+                v = 0.0
+            else:
+                v = getattr(p, attr)
+            rows.append({"figure": fig, "corner": p.corner.name, "predicted": f"{v:.6g}",
+                         "unit": unit, "method": method})
+    for p in points:
+        for stack, v in p.headroom.items():
+            rows.append({"figure": f"headroom_{stack}", "corner": p.corner.name,
+                         "predicted": f"{v:.6g}", "unit": "V",
+                         "method": f"room left beyond vdsat + {MARGIN_V:g} V (bias: beyond {BIAS_ROOM_V:g} V)"})
+    return rows
+
+
+def write_predicted(rows: list[dict], path: Path) -> None:
+    """predicted.csv; measured columns that wangle compare added to a previous file stay
+    with their rows, since no column overwrites another."""
+    old = {}
+    extra = []
+    if path.exists():
+        with open(path, newline="") as fh:
+            reader = csv.DictReader(r for r in fh if not r.startswith("#"))
+            extra = [c for c in (reader.fieldnames or []) if c not in rows[0]]
+            for r in reader:
+                old[(r["figure"], r["corner"])] = r
+    fields = list(rows[0]) + extra
+    with open(path, "w", newline="") as fh:
+        fh.write(f"# {GENERATOR}\n")
+        w = csv.DictWriter(fh, fieldnames=fields, lineterminator="\n")
+        w.writeheader()
+        for r in rows:
+            prev = old.get((r["figure"], r["corner"]), {})
+            w.writerow({**{c: prev.get(c, "") for c in extra}, **r})
+
+
+def cli(argv: list[str]) -> int:
+    ap = argparse.ArgumentParser(prog="wangle size")
+    ap.add_argument("spec")
+    ap.add_argument("--out", default=str(OUT))
+    args = ap.parse_args(argv)
+    spec = load_bbtia(args.spec)
+    kit.check_kit(spec.limits.kit)
+    print(f"M_c = {spec.m_c:.1f}")
+    print(f"M_opt = {spec.m_opt:.1f}")
+    sizes, points = fit_tail(spec, choose(spec))
+    where_h, least_h = check_headroom(points)
+    where_i, most_i = check_current(points)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    write_params(sizes, out / "ngc_unit_params.spice")
+    write_predicted(predictions(points), out / "predicted.csv")
+    s = sizes
+    print(f"ngc_unit: pair {s.pair.m} x {s.pair.w:g}/{s.pair_l:g} um, tail {s.tail.m} x "
+          f"{s.tail.w:g}/{s.tail_l:g} um, load {s.load.m} x {s.load.w:g}/{s.load_l:g} um, "
+          f"C {s.cc_side:g} x {s.cc_side:g} um")
+    print(f"{'corner':8} {'itail_uA':>9} {'g_u_mS':>7} {'k':>6} {'vbg_V':>6} {'c_on_fF':>8} "
+          f"{'c_off_fF':>8} {'f_hp_Hz':>9} {'g_u_fixI':>8} {'least_headroom':>22}")
+    for p in points:
+        stack, h = worst(p.headroom, least=True)
+        print(f"{p.corner.name:8} {p.itail * 1e6:9.2f} {p.g_u * 1e3:7.4f} {p.k:6.3f} {p.vbg:6.3f} "
+              f"{p.c_vgnd_on * 1e15:8.1f} {p.c_vgnd_off * 1e15:8.1f} {p.f_hp:9.3g} "
+              f"{p.g_u_fixed_i * 1e3:8.4f} {stack:>12} {h * 1e3:6.0f} mV")
+    print(f"least headroom: {where_h}, {least_h * 1e3:.0f} mV; most current: {where_i}, "
+          f"{most_i * 1e6:.2f} uA of {I_UNIT_MAX_A * 1e6:.1f} uA")
+    return 0

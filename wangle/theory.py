@@ -1,0 +1,24 @@
+"""Hand formulas of the plan, in one place, so that tests can hold them to hand sums."""
+from __future__ import annotations
+
+
+def coupling_ratio(c_c: float, cgg: float, cgd: float, c_par: float = 0.0) -> float:
+    """Share of the opposite VGND's voltage that reaches a pair gate.
+
+    The gate sees the coupling capacitor to the opposite VGND, its own Cgd to its own
+    drain (driven in antiphase, so it subtracts), and the rest of Cgg and c_par to AC
+    ground: v_g/v = (C - Cgd)/(C + Cgg + c_par), Cgg holding Cgd.
+    """
+    return (c_c - cgd) / (c_c + cgg + c_par)
+
+
+def g_u(k: float, gm: float, gds_pair: float, gds_load: float) -> float:
+    """Net per-side conductance magnitude of one cell under differential drive
+    (architecture, section 1; DR-4): the pair's gm through the coupling, less the pair's
+    and the load's output conductance."""
+    return k * gm - gds_pair - gds_load
+
+
+def null_code(r_o: float, r_f: float, g_unit: float) -> float:
+    """M_null = (1/R_O + 1/R_F)/g_u."""
+    return (1.0 / r_o + 1.0 / r_f) / g_unit
