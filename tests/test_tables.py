@@ -156,8 +156,8 @@ def test_cli_refusals(tmp_path):
     with pytest.raises(kit.KitError, match=r"nfet_03v3_nvt: no model bin .*L 0.91 um"):
         tables.cli(["--out", str(tmp_path), "--devices", "nfet_03v3_nvt", "--processes", "tt",
                     "--lengths", "0.91"])
-    # kit.check takes the last bin's upper edge; ngspice does not
-    with pytest.raises(TableError, match=r"L 0.908 um is at or above the last bin's upper edge"):
+    # ngspice takes a bin's upper edge as outside it, and so does the kit catalogue
+    with pytest.raises(kit.KitError, match=r"L 0.908 um is not below the kit's L limit"):
         tables.cli(["--out", str(tmp_path), "--devices", "nfet_03v3_nvt", "--processes", "tt",
                     "--lengths", "0.905,0.908"])
     with pytest.raises(TableError, match=r"the lengths must increase"):

@@ -57,6 +57,8 @@ NGSPICE_GMIN_S = 1e-12
 K_B, Q_E = 1.380649e-23, 1.602176634e-19
 # the tables' folder; None is make tables' build/tables
 TABLES: Path | None = None
+# the g_u bench's frequency
+F_BENCH_HZ = 1e6
 
 
 def op(device: str, corner: Corner, l_um: float, vds_v: float, vsb_v: float, **by) -> lookup.OpPoint:
@@ -167,6 +169,17 @@ def unit_g(corner: Corner, sizes_pair_w: float, pair_l: float, c_c: float, pair_
     gm, gds = p.gm_s_um * w, p.gds_s_um * w
     gds_l = ld.gds_s_um * load_w
     return theory.g_u(k, gm, gds, gds_l), k, gm, gds, gds_l, p
+
+
+def pair_drain_c(p: lookup.OpPoint, w: float, k: float) -> float:
+    """What one pair device puts on its VGND: junction, intrinsic drain charge, and its
+    gate-drain capacitance across a gate that moves -k times the drain."""
+    return (p.capbd_f_um + p.cdd_f_um) * w + (p.cgd_f_um + p.cgdo_f_um) * w * (1 + k)
+
+
+def load_drain_c(p: lookup.OpPoint, w: float) -> float:
+    """What one load puts on its VGND; its gate is held by the bias."""
+    return (p.capbd_f_um + p.cdd_f_um + p.cgdo_f_um) * w
 
 
 def worst(items: dict[str, float], *, least: bool) -> tuple[str, float]:
@@ -299,22 +312,25 @@ def characterise(spec: BbtiaSpec, sizes: Sizes) -> list[CornerPoint]:
         }
         cgg, cgd = gate_caps(p, pw)
         c_par = rb_gate_par(corner)
-        # on: own drain junction and intrinsic drain charge, Cgd across a gate moving
-        # -k*v, the coupling cap of the other gate across (1 - k)*v, the load's drain
-        c_on = ((p.capbd_f_um + p.cdd_f_um) * pw + cgd * (1 + k) + c_c * (1 - k)
-                + (ld.capbd_f_um + ld.cdd_f_um + ld.cgdo_f_um) * lw)
-        # off: pair and load at VGS = 0, the pair's source at about vbg less a threshold
-        po = pair_op(corner, sizes.pair_l, vgs_v=0.0)
-        lo = load_op(corner, sizes.load_l, vgs_v=0.0)
-        cgg_o, cgd_o = gate_caps(po, pw)
-        k_o = theory.coupling_ratio(c_c, cgg_o, cgd_o, c_par)
-        c_off = ((po.capbd_f_um + po.cdd_f_um) * pw + cgd_o * (1 + k_o) + c_c * (1 - k_o)
-                 + (lo.capbd_f_um + lo.cdd_f_um + lo.cgdo_f_um) * lw)
         # high-pass: the pseudo-resistor at VSG = 0 conducts I0/(kT/q) near VSD = 0
         rb = op(PFET, corner, RB[1], 0.1, 0.0, vgs_v=0.0)
         vt = K_B * (corner.temp + 273.15) / Q_E
         g_rb = rb.id_a_um * RB[0] / vt + NGSPICE_GMIN_S
         f_hp = g_rb / (2 * math.pi * (c_c + cgg + c_par))
+        # on: the drain junction and intrinsic drain charge, Cgd across a gate that moves
+        # -k*v, the other gate's coupling capacitor across (1 - k)*v, the load's drain;
+        # and the high-pass's phase lead, which turns gm into a negative capacitance
+        # k*gm*w_hp/w^2 at w = 2 pi 1 MHz
+        w = 2 * math.pi * F_BENCH_HZ
+        c_on = (pair_drain_c(p, pw, k) + c_c * (1 - k) + load_drain_c(ld, lw)
+                - k * gm * 2 * math.pi * f_hp / w ** 2)
+        # off: the pair's source floats up to VGND (the tail is off), so the pair sits at
+        # VDS near 0 (the table's least, 0.1 V) and VGS = vbg - VGND; loads at VSG = 0
+        po = op(NFET, corner, sizes.pair_l, 0.1, vcm(corner), vgs_v=max(vbg - vcm(corner), 0.0))
+        lo = load_op(corner, sizes.load_l, vgs_v=0.0)
+        cgg_o, cgd_o = gate_caps(po, pw)
+        k_o = theory.coupling_ratio(c_c, cgg_o, cgd_o, c_par)
+        c_off = pair_drain_c(po, pw, k_o) + c_c * (1 - k_o) + load_drain_c(lo, lw)
         points.append(CornerPoint(corner, itail, g, k, gm, gds, gds_l, vbg, tl.vgs_v,
                                   corner.vdd - ld.vgs_v, c_on, c_off, f_hp, g_fixed, head))
     order = {c.name: i for i, c in enumerate(spec.limits.corners)}

@@ -180,12 +180,21 @@ def _num(x: float) -> str:
     return f"{x + 0.0:.9g}"  # no "-0"
 
 
+# diffusion length beyond the gate of a single-finger device, um
+JUNCTION_UM = 0.29
+
+
 def deck(plan: Plan) -> str:
     s = plan.sign
     corner = Corner(plan.process, plan.process, 0.0, plan.temps_c[0])
     lines = [sim.header(corner, f"wangle tables {plan.name}").rstrip(), ".option scale=1e-6"]
+    # junctions drawn as the kit's xschem symbols and Magic's extraction give a single
+    # finger: 0.29 um of diffusion beyond the gate on each side, so capbd and capbs hold
+    # the junction a real device has (DR-5), not the zero of ad = pd = 0
+    ad, pd = JUNCTION_UM * W_UM, 2 * (W_UM + JUNCTION_UM)
     for k, l in enumerate(plan.l_um):
-        lines.append(f"XL{k} d g s b {kit.PREFIX}{plan.device} W={_num(W_UM)} L={_num(l)} nf={NF}")
+        lines.append(f"XL{k} d g s b {kit.PREFIX}{plan.device} W={_num(W_UM)} L={_num(l)} nf={NF} "
+                     f"ad={_num(ad)} as={_num(ad)} pd={_num(pd)} ps={_num(pd)}")
     lines += [
         "VG g 0 dc 0 ac 1",
         f"VD d 0 dc {_num(s * plan.vds_v[0])}",
@@ -407,7 +416,8 @@ def write_tables(plan: Plan, out: Path, how: str, version: str) -> tuple[Path, P
               f"# grid vsb_v: {_fmt_grid(plan.vsb_v)}"]
     op_head = _header(plan, how, version, "BSIM4 operating point per device of W = 5 um; "
                       "cgg, cgs, cgd, cdd intrinsic (cgs = -dQg/dVs, cgd = -dQg/dVd), "
-                      "cgso, cgdo the overlap, capbs, capbd the junctions",
+                      "cgso, cgdo the overlap, capbs, capbd the junctions of "
+                      f"ad = as = {JUNCTION_UM:g}*W um^2, pd = ps = 2*(W + {JUNCTION_UM:g}) um",
                       common + [f"# grid vgs_v: {_fmt_grid(plan.vgs_v)}"])
     noise_head = _header(plan, how, version, f"drain current noise density sid_a2_hz (A^2/Hz) "
                          f"at {NOISE_F_HZ:g} Hz from a one-frequency .noise, per device of W = 5 um",
@@ -507,10 +517,6 @@ def plans(args) -> list[Plan]:
                 dev = kit.device(d)
                 for l in ls:
                     dev.check(W_UM, l)
-                    # ngspice takes a bin's upper edge as outside it
-                    if l >= bin_edges(d)[-1] - 1e-9:
-                        raise TableError(f"{d}: L {l:g} um is at or above the last bin's upper "
-                                         f"edge {bin_edges(d)[-1]:g} um, which ngspice refuses")
                 change["l_um"] = ls
             if args.vgs:
                 change["vgs_v"] = _range(args.vgs, "--vgs")
