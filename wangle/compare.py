@@ -27,7 +27,8 @@ VIEWS = {
 }
 # the figures the g_u bench prints, and the predicted.csv figure each is held against
 BENCH_FIGURES = ("g_u_on", "g_u_off", "c_vgnd_on", "c_vgnd_off", "idc_vgndp_on", "idc_vgndp_off", "idd_on")
-TOLERANCE = 0.05  # the issue's bar: predicted within 5% of schematic and extracted
+TOLERANCE = 0.05  # g_u: predicted within 5% of schematic and extracted
+ESTIMATE_FACTOR = 2.0  # the other figures are estimates: a miss beyond a factor of 2
 
 
 def read_predicted(path: Path = PREDICTED) -> dict[tuple[str, str], dict]:
@@ -49,6 +50,13 @@ def read_predicted(path: Path = PREDICTED) -> dict[tuple[str, str], dict]:
                                f"predicted {r['predicted']!r} is not a number") from exc
         out[(r["figure"], r["corner"])] = r
     return out
+
+
+def predicted_value(predicted: dict, figure: str, corner: str) -> float:
+    try:
+        return predicted[(figure, corner)]["predicted"]
+    except KeyError:
+        raise sim.SimError(f"{PREDICTED}: no predicted {figure} at {corner}; run wangle size") from None
 
 
 def run_bench(view: str, netlist: Path, corner, itail: float, vsrc: float, folder: Path) -> dict:
@@ -86,15 +94,19 @@ def cli(argv: list[str]) -> int:
             raise sim.SimError(f"unknown view {v!r} (known: {', '.join(VIEWS)})")
     jobs = []
     for corner in spec.limits.corners:
-        itail = predicted[("itail", corner.name)]["predicted"]
-        vsrc = predicted[("vsrc", corner.name)]["predicted"]
+        itail = predicted_value(predicted, "itail", corner.name)
+        vsrc = predicted_value(predicted, "vsrc", corner.name)
         for v in views:
             jobs.append((v, corner, itail, vsrc))
     with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
         results = list(pool.map(lambda j: run_bench(j[0], VIEWS[j[0]], j[1], j[2], j[3],
                                                     Path(args.out) / f"{j[1].name}_{j[0]}"), jobs))
     measured = {(j[0], j[1].name): r for j, r in zip(jobs, results)}
-    return report(spec, predicted, measured, views)
+    text, _ = table(spec.limits.corners, predicted, measured, views)
+    print(text)
+    add_columns(measured, views)
+    write_report(text)
+    return 0
 
 
 # predicted.csv figure -> bench figure, scale for printing, unit as printed
@@ -107,39 +119,36 @@ SHOWN = [
 ]
 
 
-def report(spec, predicted, measured, views) -> int:
+def table(corners, predicted, measured, views) -> tuple[str, list[str]]:
+    """The printed table and the g_u misses: a ratio outside 1 +- TOLERANCE."""
     lines = []
     misses = []
-    rows_csv = []
     for fig, bench_fig, scale, unit in SHOWN:
         lines.append(f"\n{fig} ({unit})")
         head = f"{'corner':8} {'predicted':>10}" + "".join(f" {v:>10} {'ratio':>6}" for v in views)
         lines.append(head)
-        for corner in spec.limits.corners:
+        for corner in corners:
             p = predicted.get((fig, corner.name))
             pv = p["predicted"] if p else float("nan")
             cells = f"{corner.name:8} {pv * scale:10.4g}"
-            row = {"figure": fig, "corner": corner.name, "unit": unit, "predicted": pv * scale}
             for v in views:
                 mv = measured[(v, corner.name)][bench_fig]
                 r = ratio(pv, mv)
-                cells += f" {mv * scale:10.4g} {r:6.3f}"
-                row[v] = mv * scale
-                row[f"ratio_{v}"] = r
+                # a ratio to a predicted zero says nothing
+                cells += f" {mv * scale:10.4g} " + (f"{r:6.3f}" if pv else f"{'-':>6}")
                 if fig == "g_u" and not abs(r - 1) <= TOLERANCE:
                     misses.append(f"g_u at {corner.name}: predicted/{v} = {r:.3f}, outside 1 +- {TOLERANCE}")
-            rows_csv.append(row)
+                elif fig != "g_u" and pv and not 1 / ESTIMATE_FACTOR <= r <= ESTIMATE_FACTOR:
+                    misses.append(f"{fig} at {corner.name}: predicted/{v} = {r:.3f}, "
+                                  f"beyond a factor of {ESTIMATE_FACTOR:g}")
             lines.append(cells)
-    if misses:
-        lines.append("\nmisses (g_u within 5%):")
-        lines += ["  " + m for m in misses]
-    else:
+    gu_miss = [m for m in misses if m.startswith("g_u ")]
+    if not gu_miss:
         lines.append(f"\ng_u: predicted within {TOLERANCE:.0%} of every view at every corner")
-    text = "\n".join(lines)
-    print(text)
-    add_columns(measured, views)
-    write_report(text)
-    return 0
+    if misses:
+        lines.append(f"\nmisses (g_u beyond {TOLERANCE:.0%}; estimates beyond a factor of {ESTIMATE_FACTOR:g}):")
+        lines += ["  " + m for m in misses]
+    return "\n".join(lines), misses
 
 
 def add_columns(measured, views, path: Path = PREDICTED) -> None:

@@ -1,0 +1,107 @@
+"""The unit cell's sizing: its formulas against hand sums, its worst-corner picks in both
+orders, and its refusals just past each bound."""
+import csv
+import math
+
+import pytest
+
+from wangle import size, theory
+from wangle.spec import Corner
+
+
+def test_coupling_and_g_u_by_hand():
+    # C 300 fF, Cgg 20 fF holding Cgd 4 fF, 1 fF more on the gate:
+    # k = (300 - 4)/(300 + 20 + 1) = 296/321 = 0.92212
+    k = theory.coupling_ratio(300e-15, 20e-15, 4e-15, 1e-15)
+    assert k == pytest.approx(296 / 321, rel=1e-12)
+    # 0.9221*0.25 mS - 10 uS - 5 uS = 0.21553 mS
+    assert theory.g_u(k, 0.25e-3, 10e-6, 5e-6) == pytest.approx(296 / 321 * 0.25e-3 - 15e-6, rel=1e-12)
+    # a Cgd that added instead of subtracting, or a gds that added, would read
+    # 0.946 or 0.2455 mS: both more than 2% away
+    assert abs(theory.coupling_ratio(300e-15, 20e-15, -4e-15, 1e-15) / k - 1) > 0.02
+
+
+def test_null_code_by_hand():
+    # (1/180 + 1/1500)/0.2 mS = (5.5556 + 0.6667) mS / 0.2 mS = 31.11
+    assert theory.null_code(180, 1500, 0.2e-3) == pytest.approx(31.111, abs=1e-3)
+
+
+def _predicted(root):
+    with open(root / "design" / "ngc_unit" / "predicted.csv") as fh:
+        rows = list(csv.DictReader(l for l in fh if not l.startswith("#")))
+    return {(r["figure"], r["corner"]): r for r in rows}
+
+
+def test_committed_prediction_against_hand_sum_at_tt(root):
+    # g_u at tt from the printed k, gm and gds, summed here by hand
+    p = _predicted(root)
+    val = {f: float(p[(f, "tt")]["predicted"]) for f in ("g_u", "k", "gm", "gds_pair", "gds_load")}
+    hand = val["k"] * val["gm"] - val["gds_pair"] - val["gds_load"]
+    assert hand == pytest.approx(val["g_u"], rel=1e-4)
+    assert val["g_u"] == pytest.approx(0.2e-3, rel=1e-3)
+
+
+def test_committed_prediction_against_schematic_at_tt(root):
+    # the second simulation: the g_u bench on the xschem netlist, as make compare wrote it
+    p = _predicted(root)[("g_u", "tt")]
+    assert p["schematic"], "make compare has not filled the schematic column"
+    assert float(p["predicted"]) / float(p["schematic"]) == pytest.approx(1, abs=0.05)
+
+
+def _point(name, itail, **head):
+    c = Corner(name, "tt", 1.2, 27)
+    return size.CornerPoint(c, itail, 0.2e-3, 0.9, 0.25e-3, 1e-5, 5e-6, 0.8, 0.6, 0.5,
+                            3e-14, 3e-14, 10.0, 0.2e-3, dict(head))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_in_both_orders(order):
+    items = list({"a": 0.03, "b": 0.01, "c": 0.02}.items())[::order]
+    assert size.worst(dict(items), least=True) == ("b", 0.01)
+    assert size.worst(dict(items), least=False) == ("a", 0.03)
+
+
+def test_worst_refuses_empty_and_nan():
+    with pytest.raises(size.SizeError):
+        size.worst({}, least=True)
+    with pytest.raises(size.SizeError, match="not a number"):
+        size.worst({"a": math.nan}, least=True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_headroom_picked_in_both_orders(order):
+    pts = [_point("tt", 20e-6, tail=0.03, pair=0.2), _point("ss_hot", 20e-6, tail=0.002, pair=0.1)][::order]
+    assert size.check_headroom(pts) == ("tail at ss_hot", 0.002)
+
+
+def test_headroom_just_past_refused():
+    with pytest.raises(size.SizeError, match=r"the tail stack does not fit at ss_hot: 1 mV short"):
+        size.check_headroom([_point("tt", 20e-6, tail=0.03), _point("ss_hot", 20e-6, tail=-0.001)])
+    assert size.check_headroom([_point("ss_hot", 20e-6, tail=0.0)])[1] == 0.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_most_current_picked_in_both_orders(order):
+    pts = [_point("tt", 20e-6), _point("ss_hot", 23e-6)][::order]
+    assert size.check_current(pts) == ("ss_hot", 23e-6)
+
+
+def test_current_just_past_refused():
+    share = 2.0e-3 / 63
+    size.check_current([_point("ss_hot", share * 0.999)])
+    with pytest.raises(size.SizeError, match="over the unit's share"):
+        size.check_current([_point("ss_hot", share * 1.001)])
+
+
+def test_fingers():
+    f = size.fingers(10.95)
+    assert (f.m, f.w) == (3, 3.65)
+    assert size.fingers(4.0).m == 1
+    assert size.fingers(4.01).m == 2
+    # never below the kit's least width
+    assert size.fingers(0.1).w == 0.42
+
+
+def test_cap_side_against_hand():
+    # 0.3 pF at 2 fF/um^2 less the 0.15 um width bias: sqrt(150) - 0.15 = 12.097 -> 12.09 um
+    assert size.cap_side(0.3e-12) == pytest.approx(12.09)

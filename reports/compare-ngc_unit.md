@@ -15,12 +15,12 @@ fs              0.2     0.1983  1.009     0.1956  1.023
 
 g_u_off (mS)
 corner    predicted  schematic  ratio  extracted  ratio
-tt                0 -7.844e-07 -0.000 -7.815e-07 -0.000
-ss_cold           0 -6.979e-09 -0.000 -1.865e-08 -0.000
-ss_hot            0 -1.524e-05 -0.000 -1.733e-05 -0.000
-ff_cold           0   6.59e-08  0.000  6.623e-08  0.000
-sf                0 -6.494e-07 -0.000   -6.5e-07 -0.000
-fs                0 -8.492e-06 -0.000 -8.212e-06 -0.000
+tt                0 -7.844e-07      - -7.815e-07      -
+ss_cold           0 -6.979e-09      - -1.865e-08      -
+ss_hot            0 -1.524e-05      - -1.733e-05      -
+ff_cold           0   6.59e-08      -  6.623e-08      -
+sf                0 -6.494e-07      -   -6.5e-07      -
+fs                0 -8.492e-06      - -8.212e-06      -
 
 c_vgnd_off (fF)
 corner    predicted  schematic  ratio  extracted  ratio
@@ -50,4 +50,21 @@ sf           0.8419     0.7704  1.093     0.7244  1.162
 fs             1078       4056  0.266       3811  0.283
 
 g_u: predicted within 5% of every view at every corner
+
+misses (g_u beyond 5%; estimates beyond a factor of 2):
+  c_vgnd_off at tt: predicted/extracted = 0.370, beyond a factor of 2
+  c_vgnd_off at ss_cold: predicted/extracted = 0.383, beyond a factor of 2
+  c_vgnd_off at ss_hot: predicted/extracted = 0.364, beyond a factor of 2
+  c_vgnd_off at ff_cold: predicted/extracted = 0.371, beyond a factor of 2
+  c_vgnd_off at sf: predicted/extracted = 0.370, beyond a factor of 2
+  c_vgnd_off at fs: predicted/extracted = 0.369, beyond a factor of 2
+  c_vgnd_on at ss_cold: predicted/extracted = 2.294, beyond a factor of 2
+  c_vgnd_on at ff_cold: predicted/extracted = 0.455, beyond a factor of 2
+  c_vgnd_on at sf: predicted/extracted = 0.446, beyond a factor of 2
+  c_vgnd_on at fs: predicted/schematic = -0.020, beyond a factor of 2
+  c_vgnd_on at fs: predicted/extracted = -0.043, beyond a factor of 2
+  f_hp at ff_cold: predicted/schematic = 0.255, beyond a factor of 2
+  f_hp at ff_cold: predicted/extracted = 0.273, beyond a factor of 2
+  f_hp at fs: predicted/schematic = 0.266, beyond a factor of 2
+  f_hp at fs: predicted/extracted = 0.283, beyond a factor of 2
 ```
