@@ -14,11 +14,12 @@ CONFIG := signoff/rxtile.toml
 .PHONY: all setup tables size netlists layout extract signoff compare pytest test ci clean
 all: tables size compare
 
+# The packages of pyproject.toml into .venv; wangle itself runs from the tree
+# (python -m wangle), so nothing is built.
 setup: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --upgrade pip
-	$(VENV)/bin/pip install --quiet -e '.[test]'
+	$(VENV)/bin/pip install --quiet $$(python3 -c "import tomllib; p = tomllib.load(open('pyproject.toml', 'rb'))['project']; print(' '.join(p['dependencies'] + p['optional-dependencies']['test']))")
 	touch $@
 
 include mk/*.mk

@@ -14,7 +14,7 @@ locked limits file `signoff/rxtile.limits.toml`.
     make test     # every netlist and layout from source, `signoff run signoff/rxtile.toml`
                   # whole, and pytest
 
-`make setup` makes `.venv` (numpy, scipy, pandas, spicelib, jinja2, matplotlib, pytest);
+`make setup` makes `.venv` with what the code imports (numpy, scipy) and pytest;
 `.ci/run` does all three on a clean clone with an empty HOME.
 
 ## Tools it needs
