@@ -12,14 +12,25 @@
 #
 # Floorplan (x = 0 is the axis of symmetry; the p side, gp and XC1, is on the left):
 #   top edge   vdd rail on met1 over an n-tap strip; the n-well of the loads runs full width
-#   loads      XML1/XML2 interdigitated (D_p S D_n S ...), gate loadg on a met1 rail above
-#   pair       XMP1/XMP2 interdigitated ABBA; over the row the met2 rails src (local) and
-#              vbn vgndp vgndn vbp vbg (full width, so cells abut); gates gp/gn on met1 below
+#   loads      XML1/XML2 interdigitated (D_p S D_n S ...), gate loadg on a met1 rail above;
+#              over the row the met2 tracks vdd vgndp vss vgndn vdd, vss full width
+#   VGND band  the met2 rails vss vgndp vss vgndn vss, full width so that cells abut, over a
+#              vss met1 plate (architecture 4.5: both VGND nets shielded by vss on both sides
+#              and below). Each VGND rail has one via, in a notch of the plate 0.54 um wide:
+#              vgndp at the left from the pair's track below, vgndn at the right from the
+#              loads' track above; the other row's drains reach the same via on li under the
+#              plate, and so do loadg and the enable row's vdd where they cross the band
+#   pair       XMP1/XMP2 interdigitated ABBA; over the row the met2 tracks src (local), vbg
+#              vbn (full width), vgndp, vss (full width), vgndn, vbp (full width); gates
+#              gp/gn on met1 below
 #   gate band  XRB1 (left) and XRB2 (right) in their own n-wells tied to vbg by the guard ring;
 #              the top-plate islands of the MIM caps in the middle; a p-tap strip on vss
-#   tail       XMT, gate tailg on met1 below; enable logic in one row on the left
-#   bottom     vss rail on met1 over a p-tap strip
-# XC1 (left, bottom contact outward) and XC2 (right) cover the devices on met3/capm/met4.
+#   tail       XMT, gate tailg on met1 below; enable logic in one row on the left, its en
+#              gate rail on a met2 stub down to the bottom edge, where met3 is free of caps
+#   bottom     vss rail on met1 over a p-tap strip; met1 ties at both edges carry vss up
+#              through the band's plate to the vss tracks over the pair and the loads
+# XC1 (left, bottom contact outward) and XC2 (right) cover the devices on met3/capm/met4;
+# their bottom plates reach the band's VGND rails through via2 in the plates' outer margin.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set params_path "$root/design/ngc_unit/ngc_unit_params.spice"
@@ -35,6 +46,8 @@ namespace eval ngc {
     variable track_pitch 0.5
     variable track_w 0.32
     variable rail_pitch 0.5
+    # Pitch of the VGND band's rails: 0.18 um between a VGND rail and its vss shields.
+    variable band_pitch 0.5
     variable rail_w 0.26
     variable supply_w 0.6
     # Outer margins: half the met3 space between abutting caps, and enough above and below
@@ -296,6 +309,55 @@ proc ngc::cap_cell {w l} {
     return [magic::gencell_makecell sky130::$gen {*}$p]
 }
 
+# --- the VGND band ----------------------------------------------------------------------
+
+# Five met2 rails at the band pitch from yb up, vss vgndp vss vgndn vss, over a vss met1
+# plate that reaches 0.17 um past the outer rails (a via1's met1 under them stays inside).
+# Each VGND rail takes its one via1 from met1 in a notch of the plate: vgndp at xp from
+# below, vgndn at xn from above, each notch the via's met1 plus 0.14 um. The vss rails take
+# a via1 onto the plate every 2 um, clear of the notches. The plate stays under 3 um tall,
+# else m1.3ab holds it 0.28 um from its neighbours. Returns net -> y, with below and above:
+# where a crossing's mcon sits, 0.14 um off the plate.
+proc ngc::vgnd_band {x0 x1 yb xp xn} {
+    variable band_pitch
+    variable track_w
+    set ys [dict create]
+    foreach net {vss_lo vgndp vss_mid vgndn vss_hi} k {0 1 2 3 4} {
+        dict set ys $net [expr {$yb + $k * $band_pitch}]
+    }
+    set y1 [- $yb 0.17]
+    set y2 [+ [dict get $ys vss_hi] 0.17]
+    if {$y2 - $y1 >= 3.0} {error "the VGND band's plate is [- $y2 $y1] um tall, 3 um or more"}
+    set np [+ [dict get $ys vgndp] 0.165 0.14]
+    set nn [- [dict get $ys vgndn] 0.165 0.14]
+    set hw [+ 0.13 0.14]
+    rect m1 $x0 $y1 [- $xp $hw] $y2
+    rect m1 [- $xp $hw] $np [+ $xp $hw] $y2
+    rect m1 [+ $xp $hw] $y1 [- $xn $hw] $y2
+    rect m1 [- $xn $hw] $y1 [+ $xn $hw] $nn
+    rect m1 [+ $xn $hw] $y1 $x1 $y2
+    foreach net {vss_lo vgndp vss_mid vgndn vss_hi} {
+        hwire m2 $x0 $x1 [dict get $ys $net] $track_w
+    }
+    set n [expr {max(1, int(floor(($x1 - $x0 - 0.6) / 2.0)))}]
+    for {set i 0} {$i <= $n} {incr i} {
+        set x [q [expr {$x0 + 0.3 + $i * ($x1 - $x0 - 0.6) / $n}]]
+        if {abs($x - $xp) < 0.7 || abs($x - $xn) < 0.7} continue
+        foreach net {vss_lo vss_mid vss_hi} {via1 $x [dict get $ys $net]}
+    }
+    dict set ys below [- $y1 0.14 0.145]
+    dict set ys above [+ $y2 0.14 0.145]
+    return $ys
+}
+
+# A crossing under the band on li, from met1 at (x, ya) to met1 at (x, yb): mcon, li, mcon.
+# Li passes under the plate, so the band keeps its vss met1 whole.
+proc ngc::li_cross {x ya yb} {
+    mcon $x $ya v
+    vwire li $x $ya $yb 0.17
+    mcon $x $yb v
+}
+
 # --- the cell ---------------------------------------------------------------------------
 
 proc ngc::build {P} {
@@ -303,6 +365,7 @@ proc ngc::build {P} {
     variable track_w
     variable rail_pitch
     variable rail_w
+    variable band_pitch
     variable supply_w
     variable edge_x
     variable edge_y
@@ -325,10 +388,14 @@ proc ngc::build {P} {
     set railE1 [max [+ $padE 0.35] [+ $hzE 0.14 [/ $rail_w 2.0]]]
     set hzT [zone_hz $tail_w 2]
     set railT1 [max [+ [dict get $gT pad_y] 0.35] [+ $hzT 0.14 [/ $rail_w 2.0]]]
-    set hzP [zone_hz $pair_w 6]
+    # tracks over the pair: src vbg vbn vgndp vss vgndn vbp; over the loads: vdd vgndp vss
+    # vgndn vdd
+    set nP 7
+    set nL 5
+    set hzP [zone_hz $pair_w $nP]
     set railP1 [max [+ [dict get $gP pad_y] 0.35] [+ $hzP 0.14 [/ $rail_w 2.0]]]
     set railP2 [+ $railP1 $rail_pitch]
-    set hzL [zone_hz $load_w 4]
+    set hzL [zone_hz $load_w $nL]
     set railL1 [max [+ [dict get $gL pad_y] 0.35] [+ $hzL 0.14 [/ $rail_w 2.0]]]
 
     # bottom: the lowest gate rail of the tail and of the enable row clear the vss rail
@@ -340,12 +407,16 @@ proc ngc::build {P} {
     # (poly contact to p+ tap 0.235 um: licon.9 + psdm.5a)
     set tapT [max [+ [dict get $gT pad_y] 0.085 0.28 0.085] [+ $hzT 0.14 0.13]]
     set dTP [+ $tapT 0.4 $railP2]
+    # the VGND band above the pair: its lowest rail one pitch above the pair's top track, its
+    # plate 0.14 um above the pair's stripes; the loads above the band likewise
+    set bandP [max [expr {($nP + 1) * 0.5 * $track_pitch}] [+ $hzP 0.14 0.17]]
+    set bandL [+ [* 4 $band_pitch] [max [expr {($nL + 1) * 0.5 * $track_pitch}] [+ 0.17 0.14 $hzL]]]
     # loads above the pair: their n-well 0.34 from the pair's n-diffusion
     set dPL [max [+ [/ $pair_w 2.0] 0.34 [dict get $gL well_y]] \
                  [+ [dict get $gP poly_y] 0.21 [dict get $gL poly_y]] \
                  [+ [dict get $gP pad_y] 0.085 0.17 0.085 [dict get $gL pad_y]] \
                  [+ $hzP 0.14 $hzL]]
-    set dPL [+ $dPL 0.1]
+    set dPL [max [+ $dPL 0.1] [+ $bandP $bandL]]
     set top_off [+ $railL1 [/ $rail_w 2.0] 0.14 $supply_w]
     set h_stack [+ $yT0 $dTP $dPL $top_off]
     set h_cap [+ $cc_l 0.4 [* 2 $edge_y]]
@@ -354,6 +425,7 @@ proc ngc::build {P} {
     set yT [q [+ $yT0 $dy]]
     set yP [q [+ $yT $dTP]]
     set yL [q [+ $yP $dPL]]
+    set yB [q [+ $yP $bandP]]
     set yE $yT
     set yC [q [/ $H 2.0]]
 
@@ -363,7 +435,6 @@ proc ngc::build {P} {
     set tail_hw [row_hw nfet $tail_w $tail_l $tail_m]
     set load_hw [row_hw pfet $load_w $load_l [* 2 $load_m]]
     set core_hw [max $pair_hw $load_hw]
-    set xlink [q [+ $core_hw 0.5]]
     # XRB: pfet with its guard ring (n-tap) drawn by the generator; ring centre lines gx, gy
     set rb_fw [+ $rb_l 0.58]
     set rb_gx [+ $rb_fw 0.68 0.17]
@@ -377,6 +448,14 @@ proc ngc::build {P} {
     set xvbn [q [- $xl 0.6]]
     set xvbp [q [- $xl 1.2]]
     set xtap [q [- $xl 2.0]]
+    # VGND links from the rows to the band, outside both rows; on the left they share the
+    # height between the pair and the loads with the enable row's links, so they keep
+    # 0.6 um from them
+    set xlink [q [+ $core_hw 0.5]]
+    while {[lsearch -exact [lmap c [list $xl $xvbn $xvbp $xtap] {
+               expr {abs($xlink + $c) < 0.6}}] 1] >= 0} {
+        set xlink [q [+ $xlink 0.05]]
+    }
     # enable row, right to left from the tap: 4 pfets, gap, 4 nfets
     set dEp [+ [* 2 [dict get $gEp diff_hw]] 0.6]
     set dEn [+ [* 2 [dict get $gEn diff_hw]] 0.6]
@@ -388,8 +467,23 @@ proc ngc::build {P} {
 
     # The caps stay symmetric about x = 0; the enable row may push the left edge further.
     set half_cap [+ $island_gap $cc_w 1.66 $edge_x]
-    set x0 [q [- [max $half_cap [+ [- $xE_left] 0.8] [+ $xrb $rb_well_x 0.5]]]]
-    set x1 [q [max $half_cap [+ $xrb $rb_well_x 0.5]]]
+    # vdd for the enable row crosses the band outside the loads' row, whose bottom gate
+    # contacts fill the li there: at the tap when it lies outside, else further out, reached
+    # by a met2 jog one pitch above the enable row's tracks
+    set xv $xtap
+    if {abs($xtap) < $load_hw + 0.4} {
+        set xv [q [- [+ $xlink 0.6]]]
+        while {[lsearch -exact [lmap c [list $xl $xvbn $xvbp $xtap] {
+                   expr {abs($xv - $c) < 0.6}}] 1] >= 0} {
+            set xv [q [- $xv 0.05]]
+        }
+    }
+    set x0 [q [- [max $half_cap [+ [- $xE_left] 0.8] [+ $xrb $rb_well_x 0.5] [+ $xlink 0.9] \
+                      [- 0.9 $xv]]]]
+    set x1 [q [max $half_cap [+ $xrb $rb_well_x 0.5] [+ $xlink 0.9]]]
+    # vss ties at both edges, met1 from the bottom rail up through the band
+    set xtie0 [+ $x0 0.3]
+    set xtie1 [- $x1 0.3]
 
     # --- supplies: vss rail over a p-tap strip, vdd rail over an n-tap strip in the n-well
     hwire m1 $x0 $x1 [/ $supply_w 2.0] $supply_w
@@ -432,10 +526,11 @@ proc ngc::build {P} {
     }
     set Pr [mos_row nfet $pair_w $pair_l $dn $gn 0 $yP]
     set full [list $x0 $x1]
-    # each VGND rail between the other and a quiet bias rail, so that both see the same
-    set tP [row_tracks Pr {src vbn vgndp vgndn vbp vbg} \
-        [dict create src [list [- $xsrc] $xsrc]] \
-        [dict create vgndp $full vgndn $full vbg $full vbn $full vbp $full]]
+    # src lowest, where its links from the tail arrive; the drains' local tracks on either
+    # side of a vss rail, each with a bias rail on its other side, so that both see the same
+    set tP [row_tracks Pr {src vbg vbn vgndp vss vgndn vbp} \
+        [dict create src [list [- $xsrc] $xsrc] vgndp [list [- $xlink]] vgndn [list $xlink]] \
+        [dict create vbg $full vbn $full vss $full vbp $full]]
     set rP [row_gates Pr bottom {gp gn} [dict create \
         gp [list [- [+ [- $xrb] $rb_coff] 0.1] -1.3] gn [list [+ [- $xrb $rb_coff] 0.1] 1.3]]]
     foreach x [list [- $xsrc] $xsrc] {
@@ -451,18 +546,43 @@ proc ngc::build {P} {
     set gn {}
     for {set i 0} {$i < $nfl} {incr i} {lappend gn loadg}
     set Lr [mos_row pfet $load_w $load_l $dn $gn 0 $yL]
-    # vdd on both sides of the two drain tracks, for the same reason
-    set tL [row_tracks Lr {vdd vgndp vgndn vdd} [dict create vgndp [list [- $xlink]] vgndn [list $xlink]]]
+    # the drains' tracks on either side of a vss rail, vdd outside, as over the pair
+    set tL [row_tracks Lr {vdd vgndp vss vgndn vdd} \
+        [dict create vgndp [list [- $xlink]] vgndn [list $xlink]] [dict create vss $full]]
+    set yLvdd [expr {$yL - ($nL - 1) * 0.5 * $track_pitch}]
     set rL [row_gates Lr top {loadg} [dict create loadg [list $xl]]]
     foreach x [xs_of $Lr vdd stripes] {
         vwire m2 $x [dict get $tL vdd] [- $H [/ $supply_w 2.0]] $track_w
         via1 $x [- $H [/ $supply_w 2.0]]
     }
-    # the loads' drains join the pair's rails at the sides, p on the left, n on the right
-    foreach {x net} [list [- $xlink] vgndp $xlink vgndn] {
-        vwire m1 $x [dict get $tP $net] [dict get $tL $net] $rail_w
-        via1 $x [dict get $tP $net]
-        via1 $x [dict get $tL $net]
+
+    # --- the VGND band between the pair and the loads (architecture 4.5: both VGND nets
+    # shielded by vss on both sides and below). Each VGND rail takes the drains of the row
+    # beside it through its notch, vgndp the pair's at -xlink, vgndn the loads' at +xlink,
+    # and the other row's on li under the plate into the same notch.
+    set tB [vgnd_band $x0 $x1 $yB [- $xlink] $xlink]
+    set yBlo [dict get $tB below]
+    set yBhi [dict get $tB above]
+    set xp [- $xlink]
+    vwire m1 $xp [dict get $tP vgndp] [dict get $tB vgndp] $rail_w
+    via1 $xp [dict get $tP vgndp]
+    via1 $xp [dict get $tB vgndp]
+    vwire m1 $xp $yBhi [dict get $tL vgndp] $rail_w
+    via1 $xp [dict get $tL vgndp]
+    li_cross $xp [dict get $tB vgndp] $yBhi
+    set xn $xlink
+    vwire m1 $xn [dict get $tB vgndn] [dict get $tL vgndn] $rail_w
+    via1 $xn [dict get $tL vgndn]
+    via1 $xn [dict get $tB vgndn]
+    vwire m1 $xn [dict get $tP vgndn] $yBlo $rail_w
+    via1 $xn [dict get $tP vgndn]
+    li_cross $xn $yBlo [dict get $tB vgndn]
+    # the band's vss: ties at both edges from the bottom rail, through the plate, to the
+    # vss rails over the pair and over the loads
+    foreach x [list $xtie0 $xtie1] {
+        vwire m1 $x [/ $supply_w 2.0] [dict get $tL vss] $rail_w
+        via1 $x [dict get $tP vss]
+        via1 $x [dict get $tL vss]
     }
 
     # --- gate bias devices: drain to the pair's gate rail, gate, source and ring to vbg
@@ -515,8 +635,8 @@ proc ngc::build {P} {
         # bottom plate onto its VGND rail, in the plate's margin outside capm; the met3
         # reaches the rail when a small cap leaves it below or above the plate
         set xb [* $side [+ $island_gap $cc_w 0.6]]
-        via2 $xb [dict get $tP $bot]
-        vwire m3 $xb [dict get $tP $bot] $yC 0.6
+        via2 $xb [dict get $tB $bot]
+        vwire m3 $xb [dict get $tB $bot] $yC 0.6
     }
 
     # --- enable logic: one row, 4 nfets then 4 pfets and the n-well tap
@@ -533,13 +653,28 @@ proc ngc::build {P} {
     set tE [row_tracks E {{vss vdd} enb tailg vbn vbp loadg} [dict create \
         enb [list $xenb] tailg [list $xt] vbn [list $xvbn] vbp [list $xvbp] loadg [list $xl]]]
     set rE [row_gates E bottom {enb en} [dict create enb [list $xenb]]]
-    # n-well of the pfets with its tap, which also carries vdd up to the top rail
+    # n-well of the pfets with its tap, which also takes vdd from the loads' lower vdd track
     set tap_h [max 0.51 [- [* 2 [dict get $gEp pad_y]] 0.6]]
     set well_h [max [dict get $gEp well_y] [+ [/ $tap_h 2.0] 0.12 0.18]]
     rect nwell [- $xp_right [* 3 $dEp] [dict get $gEp diff_hw] 0.3] [- $yE $well_h] \
         [+ $xtap 0.4] [+ $yE $well_h]
     tap_post nsub $xtap $yE $tap_h
-    vwire m1 $xtap [- $yE $hzE] [- $H [/ $supply_w 2.0]] $rail_w
+    # the jog's vias clear the enable row's stripes, its met2 the row's top track
+    set yjog [q [max [expr {$yE + ($nE + 1) * 0.5 * $track_pitch}] [+ $yE $hzE 0.14 0.165]]]
+    if {$xv != $xtap} {
+        if {$yjog + $track_pitch > [dict get $tP vbg]} {error "no room for the vdd jog below the pair's tracks"}
+        vwire m1 $xtap [- $yE $hzE] $yjog $rail_w
+        via1 $xtap $yjog
+        hwire m2 $xtap $xv $yjog $track_w
+        via1 $xv $yjog
+        vwire m1 $xv $yjog $yBlo $rail_w
+    } else {
+        vwire m1 $xtap [- $yE $hzE] $yBlo $rail_w
+    }
+    li_cross $xv $yBlo $yBhi
+    vwire m1 $xv $yBhi $yLvdd $rail_w
+    via1 $xv $yLvdd
+    hwire m2 $xv [min {*}[xs_of $Lr vdd stripes]] $yLvdd $track_w
     # enb: the inverter's drains to the gate rail
     vwire m1 $xenb [dict get $rE enb] [dict get $tE enb] $rail_w
     via1 $xenb [dict get $tE enb]
@@ -551,23 +686,38 @@ proc ngc::build {P} {
     # tailg down to the tail's gate rail, the rest up
     vwire m2 $xt [dict get $rT tailg] [dict get $tE tailg] $track_w
     via1 $xt [dict get $rT tailg] h
-    foreach {x net to} [list $xvbn vbn [dict get $tP vbn] $xvbp vbp [dict get $tP vbp] \
-                             $xl loadg [dict get $rL loadg]] {
+    foreach {x net to} [list $xvbn vbn [dict get $tP vbn] $xvbp vbp [dict get $tP vbp]] {
         vwire m1 $x [dict get $tE $net] $to $rail_w
         via1 $x [dict get $tE $net]
-        if {$net ne "loadg"} {via1 $x $to}
+        via1 $x $to
     }
+    # loadg: inside the loads' row its crossing runs into a bottom gate contact (loadg too)
+    # and passes between the stripes on met1, as it needs 0.4 um from each
+    if {abs($xl) < $load_hw} {
+        foreach x [concat [xs_of $Lr vdd stripes] [xs_of $Lr vgndp stripes] [xs_of $Lr vgndn stripes]] {
+            if {abs($x - $xl) < 0.4} {error "the loadg link at $xl um lands on a load stripe at $x um"}
+        }
+    }
+    vwire m1 $xl [dict get $tE loadg] $yBlo $rail_w
+    via1 $xl [dict get $tE loadg]
+    li_cross $xl $yBlo $yBhi
+    vwire m1 $xl $yBhi [dict get $rL loadg] $rail_w
+    # en: a met2 stub from its gate rail down to the bottom edge, clear of the caps' met3,
+    # where the array lands its enable line
+    set xen [lindex [lsort -real [xs_of $E en gates]] 0]
+    via1 $xen [dict get $rE en] h
+    vwire m2 $xen 0 [dict get $rE en] $track_w
 
     # --- ports, on metal in this cell
     foreach {net layer x y} [list \
         vss m1 [+ $x0 0.3] [/ $supply_w 2.0] \
         vdd m1 [+ $x0 0.3] [- $H [/ $supply_w 2.0]] \
-        vgndp m2 [+ $x0 0.3] [dict get $tP vgndp] \
-        vgndn m2 [+ $x0 0.3] [dict get $tP vgndn] \
+        vgndp m2 [+ $x0 0.3] [dict get $tB vgndp] \
+        vgndn m2 [+ $x0 0.3] [dict get $tB vgndn] \
         vbg m2 [+ $x0 0.3] [dict get $tP vbg] \
         vbn m2 [+ $x0 0.3] [dict get $tP vbn] \
         vbp m2 [+ $x0 0.3] [dict get $tP vbp] \
-        en m1 [- [lindex [lsort -real [xs_of $E en gates]] 0] 0.12] [dict get $rE en]] {
+        en m2 $xen 0.16] {
         box values [um $x] [um $y] [um $x] [um $y]
         label $net c $layer
     }
