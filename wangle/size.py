@@ -48,8 +48,12 @@ TAIL_L_UM = 1.0
 TAIL_GM_ID = 12.0
 FINGER_MAX_UM = 4.0
 GRID_UM = 0.01
-SWN = (0.42, 0.15)  # switch and inverter nfet W, L (um)
-SWP = (0.42, 0.35)  # switch and inverter pfet W, L; pfet_01v8_lvt needs L >= 0.35 um
+# Switches and inverter, W and L (um). At ss_cold the tail gate's transmission gate sees
+# VGS near 0.5 V on both devices against thresholds near 0.7 V (body effect at mid-rail):
+# at 0.42 um it held tailg through 0.68 Mohm (1.47 uS, g_u bench, ss_cold), putting
+# tailg's pole near 2.6 MHz; 1 um devices bring it down about 2.4 times
+SWN = (1.0, 0.15)
+SWP = (1.0, 0.35)  # pfet_01v8_lvt needs L >= 0.35 um
 RB = (0.42, 1.0)    # pseudo-resistor pfet W, L
 # ngspice puts GMIN across every junction: across the pseudo-resistor's drain junction
 # it is in parallel with the channel, which matters only where the channel is off

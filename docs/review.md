@@ -27,8 +27,10 @@ Measured on 2026-12-19 on this project's machine, cores limited with `taskset -c
 | the kit's library load per ngspice process (libs.tech/combined, MOS models and an op) | 0.17 to 0.27 s | five runs of one deck, one core |
 | one ngc_unit g_u bench (op, 1 MHz ac, 111-point high-pass sweep, cell off op and ac) | 0.32 to 0.39 s schematic, 0.36 s extracted | `benches/ngc_unit_gu.sp` at tt, one core |
 | `make tables` (15 runs, 3 devices x 5 processes, 3 temperatures each) | 87.4 s | `.ci/run`, 2 workers on 2 cores |
-| `make compare` (12 g_u benches: 6 corners x schematic and extracted) | under 10 s | `.ci/run`, 2 cores |
-| `signoff run signoff/rxtile.toml` whole (DRC, LVS, PEX of ngc_unit; the spec rows open) | see the closing note of the issue | `.ci/run`, 2 cores |
+| `wangle size` (ngc_unit, six corners) | 13.2 s | `taskset -c 0,1` |
+| `wangle compare` (12 g_u benches: 6 corners x schematic and extracted) | 2.6 s | `taskset -c 0,1`, 2 workers |
+| `signoff run signoff/rxtile.toml` whole (DRC, LVS, PEX of ngc_unit; the spec rows open) | 6.0 s | `taskset -c 0,1` |
+| `.ci/run` whole on a clean clone, HOME unset (setup, tables, size, netlists, layout, extraction, compare, sign-off, pytest) | 2 min 23 s | `taskset -c 0,1` |
 
 The plan's 10 s a process for the kit's models was measured on libs.tech/ngspice; the
 combined library loads in a quarter of a second, so one process a bench and corner costs

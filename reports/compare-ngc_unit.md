@@ -7,44 +7,44 @@ Run of 2026-12-19 on vm, ngspice on the xschem netlist (schematic) and on signof
 g_u (mS)
 corner    predicted  schematic  ratio  extracted  ratio
 tt              0.2     0.1982  1.009     0.1953  1.024
-ss_cold         0.2     0.1967  1.017     0.1965  1.018
-ss_hot          0.2     0.1973  1.014      0.196  1.021
+ss_cold         0.2     0.1967  1.017     0.1964  1.018
+ss_hot          0.2     0.1973  1.014     0.1959  1.021
 ff_cold         0.2     0.2005  0.998     0.1948  1.027
 sf              0.2     0.1982  1.009     0.1953  1.024
-fs              0.2     0.1983  1.009     0.1954  1.023
+fs              0.2     0.1983  1.009     0.1954  1.024
 
 g_u_off (mS)
 corner    predicted  schematic  ratio  extracted  ratio
-tt                0 -7.844e-07      - -7.831e-07      -
-ss_cold           0 -6.979e-09      - -1.988e-08      -
+tt                0 -7.844e-07      - -7.841e-07      -
+ss_cold           0 -6.979e-09      - -2.112e-08      -
 ss_hot            0 -1.524e-05      - -1.735e-05      -
-ff_cold           0   6.59e-08      -  6.553e-08      -
-sf                0 -6.494e-07      - -6.521e-07      -
-fs                0 -8.492e-06      - -8.207e-06      -
+ff_cold           0   6.59e-08      -  6.493e-08      -
+sf                0 -6.494e-07      - -6.532e-07      -
+fs                0 -8.483e-06      - -8.199e-06      -
 
 c_vgnd_off (fF)
 corner    predicted  schematic  ratio  extracted  ratio
 tt            30.43      34.53  0.881      87.92  0.346
 ss_cold       30.59      32.02  0.955      85.59  0.357
-ss_hot        32.36      41.11  0.787      94.73  0.342
+ss_hot        32.36      41.16  0.786      94.73  0.342
 ff_cold       28.75      29.49  0.975      83.08  0.346
 sf            30.04      33.61  0.894       86.8  0.346
 fs            30.69      35.03  0.876      88.64  0.346
 
 c_vgnd_on (fF)
 corner    predicted  schematic  ratio  extracted  ratio
-tt            36.33      39.03  0.931      81.17  0.448
-ss_cold       37.83      41.18  0.919      49.75  0.760
-ss_hot        35.41       39.2  0.903      74.76  0.474
-ff_cold       35.65      38.82  0.918      86.68  0.411
-sf            36.51      39.74  0.919      89.46  0.408
-fs            1.882      -91.8 -0.020     -34.86 -0.054
+tt            36.33      39.03  0.931      87.71  0.414
+ss_cold       37.83      41.18  0.919      76.04  0.497
+ss_hot        35.41       39.2  0.903      86.41  0.410
+ff_cold       35.65      38.82  0.918       89.4  0.399
+sf            36.51      39.74  0.919      90.86  0.402
+fs            1.882     -91.79 -0.020     -31.45 -0.060
 
 f_hp (Hz)
 corner    predicted  schematic  ratio  extracted  ratio
 tt            19.42      35.41  0.548      33.28  0.583
-ss_cold      0.4469     0.4467  1.001     0.4228  1.057
-ss_hot        89.84      70.72  1.270      67.09  1.339
+ss_cold      0.4469     0.4467  1.001     0.4227  1.057
+ss_hot        89.84      70.72  1.270      67.08  1.339
 ff_cold        1.25      4.894  0.255      4.577  0.273
 sf           0.8419     0.7704  1.093     0.7238  1.163
 fs             1078       4056  0.266       3808  0.283
@@ -58,12 +58,13 @@ misses (g_u beyond 5%; estimates beyond a factor of 2):
   c_vgnd_off at ff_cold: predicted/extracted = 0.346, beyond a factor of 2
   c_vgnd_off at sf: predicted/extracted = 0.346, beyond a factor of 2
   c_vgnd_off at fs: predicted/extracted = 0.346, beyond a factor of 2
-  c_vgnd_on at tt: predicted/extracted = 0.448, beyond a factor of 2
-  c_vgnd_on at ss_hot: predicted/extracted = 0.474, beyond a factor of 2
-  c_vgnd_on at ff_cold: predicted/extracted = 0.411, beyond a factor of 2
-  c_vgnd_on at sf: predicted/extracted = 0.408, beyond a factor of 2
+  c_vgnd_on at tt: predicted/extracted = 0.414, beyond a factor of 2
+  c_vgnd_on at ss_cold: predicted/extracted = 0.497, beyond a factor of 2
+  c_vgnd_on at ss_hot: predicted/extracted = 0.410, beyond a factor of 2
+  c_vgnd_on at ff_cold: predicted/extracted = 0.399, beyond a factor of 2
+  c_vgnd_on at sf: predicted/extracted = 0.402, beyond a factor of 2
   c_vgnd_on at fs: predicted/schematic = -0.020, beyond a factor of 2
-  c_vgnd_on at fs: predicted/extracted = -0.054, beyond a factor of 2
+  c_vgnd_on at fs: predicted/extracted = -0.060, beyond a factor of 2
   f_hp at ff_cold: predicted/schematic = 0.255, beyond a factor of 2
   f_hp at ff_cold: predicted/extracted = 0.273, beyond a factor of 2
   f_hp at fs: predicted/schematic = 0.266, beyond a factor of 2
