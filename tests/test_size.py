@@ -33,7 +33,7 @@ def _predicted(root):
 
 
 def test_committed_prediction_against_hand_sum_at_tt(root):
-    # g_u at tt from the printed k, gm and gds, summed here by hand
+    # g_u at tt recomputed from the printed k, gm and gds
     p = _predicted(root)
     val = {f: float(p[(f, "tt")]["predicted"]) for f in ("g_u", "k", "gm", "gds_pair", "gds_load")}
     hand = val["k"] * val["gm"] - val["gds_pair"] - val["gds_load"]

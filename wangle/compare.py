@@ -68,6 +68,8 @@ def run_bench(view: str, netlist: Path, corner, itail: float, vsrc: float, folde
     shutil.copy(PARAMS, folder / "params.spice")
     (folder / "bias.spice").write_text(f".param itail={itail:.6e} vsrc={vsrc:.6g}\n")
     shutil.copy(netlist, folder / "dut.spice")
+    # a sweep left by an earlier run must not stand in for this one's
+    (folder / "hp_sweep.txt").unlink(missing_ok=True)
     out = sim.run(BENCH.read_text(), folder, "ngc_unit_gu")
     found = sim.values(out)
     got = dict(zip(BENCH_FIGURES, sim.need(found, BENCH_FIGURES, f"{folder}/ngc_unit_gu.log")))
@@ -83,7 +85,7 @@ def cli(argv: list[str]) -> int:
     ap = argparse.ArgumentParser(prog="wangle compare")
     ap.add_argument("spec")
     ap.add_argument("--views", default="schematic,extracted")
-    ap.add_argument("--workers", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     ap.add_argument("--out", default=str(ROOT / "build" / "compare"))
     args = ap.parse_args(argv)
     spec = load_bbtia(args.spec)

@@ -207,11 +207,9 @@ def solve_current(corner: Corner, sizes: Sizes, target: float, c_c: float) -> fl
     def g(id_w):
         return unit_g(corner, pw, sizes.pair_l, c_c, id_w, lw, sizes.load_l)[0]
 
-    # bracket: from a twentieth to twenty times tt's density at the sizing's gm/ID,
-    # each end stepped inward (at most 40 steps of 10%) until pair and load are both
-    # inside their tables at this corner
-    tt = pair_op(corner, sizes.pair_l, gm_id=sizes.pair_gm_id) if corner.name == "tt" else None
-    mid0 = math.log(sizes.pair_id_w if tt is None else tt.id_a_um)
+    # bracket: from a twentieth to twenty times tt's density, each end stepped inward
+    # (at most 40 steps of 10%) until pair and load are both inside their tables here
+    mid0 = math.log(sizes.pair_id_w)
     ends = []
     for step in (+0.1, -0.1):
         x = mid0 - math.copysign(math.log(20), step)
@@ -276,9 +274,9 @@ def choose(spec: BbtiaSpec) -> Sizes:
     load = fingers(i_side / ld.id_a_um)
     tl = tail_op(tt, TAIL_L_UM, gm_id=TAIL_GM_ID)
     tail = fingers(itail / tl.id_a_um)
-    for name, dev, f, l_um in (("pair", NFET, pair, l), ("load", PFET, load, LOAD_L_UM),
-                               ("tail", NFET, tail, TAIL_L_UM)):
-        kit.check(dev, f.w, l_um)
+    for dev, w_um, l_um in ((NFET, pair.w, l), (PFET, load.w, LOAD_L_UM), (NFET, tail.w, TAIL_L_UM),
+                            (NFET, *SWN), (PFET, *SWP), (PFET, *RB)):
+        kit.check(dev, w_um, l_um)
     return Sizes(l, pair, TAIL_L_UM, tail, LOAD_L_UM, load, side, gm_id,
                  pair_op(tt, l, gm_id=gm_id).id_a_um)
 

@@ -8,6 +8,9 @@ negative-conductance array at its virtual ground; the second proof is `ringosc`,
 four-phase 25% ring LO. The plan is the architecture document; the specification is the
 locked limits file `signoff/rxtile.limits.toml`.
 
+Commands run from the project's root as `python -m wangle COMMAND` (tables, spec, size,
+compare); the Makefile uses `.venv/bin/python` once `make setup` has made it.
+
 ## Two commands on a fresh machine
 
     make          # the main job: gm/ID tables, sizing, the prediction-against-ngspice table
@@ -35,4 +38,5 @@ built yet, which CI prints.
     benches/     ngspice decks
     signoff/     rxtile.toml, rxtile.limits.toml (locked copy), pending
     docs/        review.md: the design review's findings and what covers each
+    reports/     compare-ngc_unit.md: the prediction-against-ngspice table, generated
     tests/       cases/ (own inputs), fixtures/ (taken from elsewhere), faults/ (patches)
