@@ -45,5 +45,5 @@ later issues build. Each rule stands in the description of the part that will ho
 | case | what it says | where it will be run | state |
 |---|---|---|---|
 | 1 shared reference mismatch | every cell shares one constant-gm reference, so its error does not average: a 2 mV threshold step in a 4:1 pair near weak inversion moves g_u about 5.5%, more than the +3.5% / -4.5% budget, and can put the best code at 29 | the array's AC conductance over fixed-seed mismatch samples at every corner with rref at +-1%, the null held within 29.5 to 33.5; with the issue "The 6-bit array ngc_array" | not built yet; on the pending row `wangle:cell:ngc_array` |
-| 2 im3 budget | at the measured 47 to 62 s per 12 us transient, 96 transients of the search and its fault take 38 to 50 minutes on 2 cores, past the 30 minutes of bbtia's sign-off | estimate the null from the IM3 phasors at codes 0 and 31 and simulate only the codes beside it; the fault at tt alone; re-timed when the im3 bench is built | still open, and worse than the case says: a probe of 63 extracted ngc_unit cells at code 31 (31 on, 32 off) with two tones through R_O = 180 ohm and an ideal gain-100 amplifier holding the virtual grounds, tt, one core, had simulated under 1 us of a 12 us transient after 180 s, with a 2 ns and with a 10 ns step limit alike; the array alone is over the plan's 20 s a transient by more than 50 times. On the pending row `rxtile:spec:im3_code` |
+| 2 im3 budget | at the measured 47 to 62 s per 12 us transient, 96 transients of the search and its fault take 38 to 50 minutes on 2 cores, past the 30 minutes of bbtia's sign-off | estimate the null from the IM3 phasors at codes 0 and 31 and simulate only the codes beside it; the fault at tt alone; re-timed when the im3 bench is built | still open, and worse than the case says: a probe of 63 extracted ngc_unit cells at code 31 (31 on, 32 off) with one 1.95 MHz tone of 50 mV through R_O = 180 ohm and an ideal gain-100 amplifier holding the virtual grounds, tt, one core, (`benches/probe_array_tran.sp`, run of 2026-12-19) reached 1 us of a 12 us transient after 180 s, and 3.8 us after 390 s with a 2 ns step limit (1.2 us with a 10 ns limit); then its time step collapsed and it was stopped after 14 minutes. The array alone is past the plan's 20 s a transient by two orders of magnitude, and the transient itself needs work before the im3 bench can stand on it. On the pending row `rxtile:spec:im3_code` |
 | 3 rref capacitance | pad, package and board capacitance at rref bypasses the constant-gm loop's resistor, raising its loop gain above 1 near 5 MHz, so the reference can oscillate in band | benches with 0 to 50 pF at rref, the reference compensated and a transient showing it settles; with the issue "The 6-bit array ngc_array" | not built yet; on the pending row `wangle:cell:ngc_array` |
