@@ -51,7 +51,7 @@ GRID_UM = 0.01
 # Switches and inverter, W and L (um). At ss_cold the tail gate's transmission gate sees
 # VGS near 0.5 V on both devices against thresholds near 0.7 V (body effect at mid-rail):
 # at 0.42 um it held tailg through 0.68 Mohm (1.47 uS, g_u bench, ss_cold), putting
-# tailg's pole near 2.6 MHz; 1 um devices bring it down about 2.4 times
+# tailg's pole near 2.6 MHz; at 1 um the same bench gives 3.72 uS (0.27 Mohm)
 SWN = (1.0, 0.15)
 SWP = (1.0, 0.35)  # pfet_01v8_lvt needs L >= 0.35 um
 RB = (0.42, 1.0)    # pseudo-resistor pfet W, L
