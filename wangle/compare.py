@@ -9,7 +9,9 @@ from __future__ import annotations
 
 import argparse
 import csv
+import datetime
 import os
+import platform
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -180,8 +182,6 @@ REPORT = ROOT / "reports" / "compare-ngc_unit.md"
 
 
 def write_report(table: str) -> None:
-    import datetime
-    import platform
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text(
         "# ngc_unit: prediction beside ngspice\n\n"

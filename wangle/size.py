@@ -99,7 +99,6 @@ class Sizes:
     load_l: float
     load: Fingers
     cc_side: float  # square MIM, um
-    pair_gm_id: float = 0.0   # the pair's gm/ID at tt, 1/V
     pair_id_w: float = 0.0    # the pair's current density at tt, A/um
 
     def params(self) -> dict[str, float]:
@@ -277,8 +276,7 @@ def choose(spec: BbtiaSpec) -> Sizes:
     for dev, w_um, l_um in ((NFET, pair.w, l), (PFET, load.w, LOAD_L_UM), (NFET, tail.w, TAIL_L_UM),
                             (NFET, *SWN), (PFET, *SWP), (PFET, *RB)):
         kit.check(dev, w_um, l_um)
-    return Sizes(l, pair, TAIL_L_UM, tail, LOAD_L_UM, load, side, gm_id,
-                 pair_op(tt, l, gm_id=gm_id).id_a_um)
+    return Sizes(l, pair, TAIL_L_UM, tail, LOAD_L_UM, load, side, pair_op(tt, l, gm_id=gm_id).id_a_um)
 
 
 def cap_side(c_f: float, cap_corner: str = "nom") -> float:
