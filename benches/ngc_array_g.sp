@@ -22,7 +22,7 @@ Vb5 b5 0 0
 * the virtual grounds at VDD/2, driven 0.5 V each in antiphase (1 V differential)
 Vp vgndp 0 dc {vcm} ac 0.5
 Vn vgndn 0 dc {vcm} ac 0.5 180
-X1 vgndp vgndn b0 b1 b2 b3 b4 b5 vbn vbp vbg vdda 0 ngc_array
+X1 vgndp vgndn b0 b1 b2 b3 b4 b5 vbn vbp vbg vdda vdda 0 ngc_array
 
 .control
 set num_threads=1

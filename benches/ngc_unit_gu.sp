@@ -12,7 +12,7 @@ Ven en 0 {vdd}
 * The virtual grounds at VDD/2, driven 0.5 V each in antiphase (1 V differential).
 Vp vgndp 0 dc {vcm} ac 0.5
 Vn vgndn 0 dc {vcm} ac 0.5 180
-X1 vgndp vgndn en vbn vbp vbg vdd 0 ngc_unit
+X1 vgndp vgndn en vbn vbp vbg vdd vdd 0 ngc_unit
 
 .control
 set num_threads=1

@@ -51,7 +51,7 @@ Ean outn vcm vcm vgndn 100
 Rf1 vgndp outp {r_f}
 Rf2 vgndn outn {r_f}
 
-X1 vgndp vgndn b0 b1 b2 b3 b4 b5 vbn vbp vbg vdd 0 ngc_array
+X1 vgndp vgndn b0 b1 b2 b3 b4 b5 vbn vbp vbg vdd vdd 0 ngc_array
 
 .control
 set num_threads=1

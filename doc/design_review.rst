@@ -43,12 +43,13 @@ Findings
        devices, and the tool refuses any stack that does not fit at its worst corner
        (4.1, 4.4).
      - ``wangle size`` checks the tail, pair, load and three bias nodes of ngc_unit at
-       every corner (``check_headroom`` in ``wangle/size.py``), with tests in
-       ``tests/test_size.py`` for the refusal and for the least headroom picked in both
-       orders. Open for the stacks of the bias and of the amplifier, in the issues "The
-       constant-gm bias ngc_bias: the null held over corners and mismatch, stable with
-       capacitance on rref, and awake within 20 us" and "The amplifier ota and the bbtia
-       schematic, with the ac, tian, noise, psrr and op benches".
+       every corner (``check_headroom`` in ``wangle/size.py``), and every stack of
+       ngc_bias with the unit's tail and pair at the source voltage that the bias makes
+       (``check_headroom`` in ``wangle/bias.py``; least 51 mV, the tail at ss_cold). Tests
+       in ``tests/test_size.py`` and ``tests/test_bias.py`` hold the refusal and the least
+       headroom picked in both orders. Open for the stacks of the amplifier, in the issue
+       "The amplifier ota and the bbtia schematic, with the ac, tian, noise, psrr and op
+       benches".
    * - DR-2 Tian probe on the extracted block
      - The loop closes inside bbtia and a deck can only probe nets, so pm cannot be
        measured on the extracted block at any corner.
@@ -81,12 +82,17 @@ Findings
        ``design/ngc_unit/wiring.csv``), and the current each corner needs is solved from it.
        The g_u bench holds the drawn cell within 0.7% of 0.2 mS and the schematic within
        1.7% of its own prediction at all six corners, and the array's step lies within 1.7%
-       of its prediction on the schematic and the extraction (``make compare``, run of
-       2026-12-19, reports ``compare-ngc_unit.md`` and ``compare-ngc_array.md``). Tests in
-       ``tests/test_size.py`` hold the coupling ratio with wiring to a hand calculation.
-       Open for the null code per corner on the real bias, in the issue "The constant-gm
-       bias ngc_bias: the null held over corners and mismatch, stable with capacitance on
-       rref, and awake within 20 us".
+       of its prediction on the schematic and the extraction except the extraction at sf,
+       where the ideal-bias bench's operating point lands in a wrong state at codes 31, 35
+       and 63 (``make compare``, run of 2026-12-20, reports ``compare-ngc_unit.md`` and
+       ``compare-ngc_array.md``). Tests in ``tests/test_size.py`` hold the coupling ratio
+       with wiring to a hand calculation. On the constant-gm bias ngc_bias, ``wangle size``
+       predicts the null per corner with R_F at its corner (``design/ngc_bias/predicted.csv``),
+       and ``make null`` (run of 2026-12-20, report ``null-ngc_array.md``) measures it
+       without mismatch at all six corners: 31.05 to 32.18 on the extraction, each within
+       1.3% of its prediction. The extracted step there is 0.1910 to 0.2004 mS, so ss_hot
+       sits at the budget's lower edge (-4.5%). ``tests/test_bias.py`` holds the null at tt
+       to a hand calculation from the printed g_u and R_F.
    * - DR-5 gm/ID tables
      - ``wangle tables`` fails for nfet_03v3_nvt, which the kit models only for L 0.5 to
        0.908 um. The native pair needs VGS below 0 and VSB to 0.75 V, the operating point
@@ -164,9 +170,17 @@ Findings
      - The array's conductance is run over fixed-seed mismatch samples at every corner
        with rref at +1% and -1%, the null held within 29.5 to 33.5, and the reference is
        sized for it (4.4).
-     - Open, in the issue "The constant-gm bias ngc_bias: the null held over corners and
-       mismatch, stable with capacitance on rref, and awake within 20 us". The rule
-       stands in the reason of the pending row ``wangle:cell:ngc_array``.
+     - The reference's own devices are sized by ``wangle size`` from each one's share of
+       the spread (``wangle/bias.py``), which it predicts from each shared device's
+       A_VT/sqrt(WLm) and its sensitivity. ``make null`` (run of 2026-12-20, report
+       ``null-ngc_array.md``) runs 30 fixed-seed samples with rref at -1% and +1% at every
+       corner on both views. On the extraction 358 of 360 samples hold the null within
+       29.5 to 33.5; the two misses are at ss_cold (greatest 34.93, an operating point that
+       converged only through source stepping). The measured spread within each rref is
+       1.06% to 1.93% against a predicted 0.91% to 1.32%. The signoff row
+       ``null_mismatch`` holds the same at tt on the extraction. On the schematic, whose
+       g_u is 4% to 6% above the drawn cell's, 59 of 360 samples fall below 29.5; these
+       are listed misses in the report.
    * - DR-12 capacitance on rref
      - About 30 pF of pad, package and board capacitance across a 4 kohm rref bypasses
        the resistor that holds the constant-gm loop's gain below 1. Near 5 MHz, in the
@@ -174,9 +188,13 @@ Findings
      - blocks sign-off
      - Benches with 0 to 50 pF on rref at every corner, and the reference compensated so
        that a transient shows it settling (4.4).
-     - Open, in the issue "The constant-gm bias ngc_bias: the null held over corners and
-       mismatch, stable with capacitance on rref, and awake within 20 us". The rule
-       stands in the reason of the pending row ``wangle:cell:ngc_array``.
+     - ngc_bias carries a MOS capacitor on its mirror's gate. ``make settle`` (run of
+       2026-12-20, report ``settle-ngc_bias.md``) steps the array from code 0 to 63 and
+       then draws a 5 uA, 100 ns pulse from rref, with 0, 10 and 50 pF on rref at all six
+       corners on the schematic and at tt and ss_cold with 50 pF on the extraction. The
+       reference settles into 0.1% within 0.35 us of either event and its ripple at the
+       end is below 1e-8 in every run. Tests in ``tests/test_settle.py`` hold the settling
+       measurement to a first-order RC of known time constant.
    * - DR-13 the faulted array and the search
      - Under the unit-cell fault the null is about 15.6 and code 31 puts about -6.2 mS on
        each VGND, so the code-31 record is unstable. An estimate from the IM3 phasors at

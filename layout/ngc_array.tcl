@@ -68,7 +68,7 @@ proc ngc::build_array {P} {
     set pitch [+ [- $H $ybot] $row_gap]
     set gb [dict get $U band]
     set tB [dict get $U tB]
-    set tP [dict get $U tP]
+    set bias [dict get $U bias]
 
     # rows: cell origins, with the array's left row edge at x = 0 and row 0's bottom
     # at y = 0
@@ -102,13 +102,12 @@ proc ngc::build_array {P} {
     # left channel: bias trunks, then VGND trunks, then vdd
     set xb [list]
     set x -0.6
-    foreach net {vbp vbn vbg} {
+    foreach net {vbp vbn vbg ready} {
         lappend xb $net [- $x 0.25]
         set x [- $x 0.8]
     }
     set xb [dict create {*}$xb]
-    set yb1 [+ [lindex $oys 0] [dict get $tP vbg] -0.5]
-    set yb2 [+ [lindex $oys end] [dict get $tP vbp] 0.5]
+    set yb1 [+ [lindex $oys 0] [min {*}[dict values $bias]] -0.5]
     dict for {net xc} $xb {vwire m3 $xc $yb1 [+ $ytop 1.0] 0.5}
     set L [trunks $x -1 $y1 $y2 vgndp vgndn]
 
@@ -140,7 +139,7 @@ proc ngc::build_array {P} {
         }
         # bias tracks to their trunks on the left
         dict for {net xc} $xb {
-            set y [+ $oy [dict get $tP $net]]
+            set y [+ $oy [dict get $bias $net]]
             hwire m2 [- $xc 0.25] 0 $y $track_w
             via2 $xc $y
         }
@@ -243,6 +242,7 @@ proc ngc::build_array {P} {
         vbg m3 [dict get $xb vbg] $ymid \
         vbn m3 [dict get $xb vbn] $ymid \
         vbp m3 [dict get $xb vbp] $ymid \
+        ready m3 [dict get $xb ready] $ymid \
         vdd m2 $xvdd_l $ymid \
         vss m1 $xring_l $ymid] {
         box values [um $x] [um $y] [um $x] [um $y]

@@ -11,8 +11,8 @@ namespace eval ngc {
     # half-width of the middle column that holds the two top-plate islands, plus the
     # 1.34 um that capm keeps from unrelated met3
     variable island_gap 2.45
-    variable keys {pair_w pair_l tail_w tail_l load_w load_l cc_w cc_l rb_w rb_l swn_w swn_l swp_w swp_l}
-    variable counts {pair_m tail_m load_m cc_m rb_m sw_m}
+    variable keys {pair_w pair_l tail_w tail_l load_w load_l cc_w cc_l rb_w rb_l tie_w tie_l swn_w swn_l swp_w swp_l}
+    variable counts {pair_m tail_m load_m cc_m rb_m tie_m sw_m}
     # the internal nets, top to bottom in the group band: gp and gn at its two ends
     variable group_nets {gp src tailg loadg enb en gn}
 }
@@ -22,8 +22,9 @@ namespace eval ngc {
 # the left; a p-tap strip; the pair, interdigitated ABBA, with its gate rails below and its
 # met2 tracks over it (src, vbg, vbn, vgndp, vss, vgndn, vbp); the VGND band, five met2
 # rails vss vgndp vss vgndn vss over a vss met1 plate; the loads, interdigitated, under the
-# met2 tracks vdd vgndp vss vgndn vdd; the vdd rail over an n-tap strip. XRB1 and XRB2 sit
-# beside the pair in n-wells of their own tied to vbg. XC1 (left) and XC2 (right) cover the
+# met2 tracks ready vdd vgndp vss vgndn vdd; the vdd rail over an n-tap strip. XRB1 and XRB2
+# sit beside the pair in n-wells of their own tied to vbg, XTIE1 and XTIE2 below them in the
+# same wells. XC1 (left) and XC2 (right) cover the
 # devices on met3, capm and met4; their top plates reach the gate rails through islands in
 # the middle column and their bottom plates reach the band through via2 outside capm.
 # Below the vss rail, the group band holds one met1 track for each internal net (src,
@@ -41,7 +42,7 @@ proc ngc::build {P {mode unit}} {
     variable edge_y
     variable island_gap
     dict with P {}
-    foreach k {cc_m rb_m sw_m} {
+    foreach k {cc_m rb_m tie_m sw_m} {
         if {[dict get $P $k] != 1} {error "$k = [dict get $P $k]: a unit draws one of each"}
     }
 
@@ -61,10 +62,10 @@ proc ngc::build {P {mode unit}} {
     set railE1 [max [+ $padE 0.35] [+ $hzE 0.14 [/ $rail_w 2.0]]]
     set hzT [zone_hz $tail_w 2]
     set railT1 [max [+ [dict get $gT pad_y] 0.35] [+ $hzT 0.14 [/ $rail_w 2.0]]]
-    # tracks over the pair: src vbg vbn vgndp vss vgndn vbp; over the loads: vdd vgndp vss
-    # vgndn vdd
+    # tracks over the pair: src vbg vbn vgndp vss vgndn vbp; over the loads: ready vdd vgndp
+    # vss vgndn vdd
     set nP 7
-    set nL 5
+    set nL 6
     set hzP [zone_hz $pair_w $nP]
     set railP1 [max [+ [dict get $gP pad_y] 0.35] [+ $hzP 0.14 [/ $rail_w 2.0]]]
     set railP2 [+ $railP1 $rail_pitch]
@@ -151,9 +152,12 @@ proc ngc::build {P {mode unit}} {
             set xv [q [- $xv 0.05]]
         }
     }
+    # ready crosses the band on both sides outside the loads' row, whose bottom gate contacts
+    # fill the li there, and 0.6 um beyond the other crossings
+    set xready [q [+ [max $xlink [- $xv]] 0.6]]
     set x0 [q [- [max $half_cap [+ [- $xE_left] 0.8] [+ $xrb $rb_well_x 0.5] [+ $xlink 0.9] \
-                      [- 0.9 $xv]]]]
-    set x1 [q [max $half_cap [+ $xrb $rb_well_x 0.5] [+ $xlink 0.9]]]
+                      [- 0.9 $xv] [+ $xready 0.9]]]]
+    set x1 [q [max $half_cap [+ $xrb $rb_well_x 0.5] [+ $xlink 0.9] [+ $xready 0.9]]]
     # vss ties at both edges, met1 from the bottom rail up through the band
     set xtie0 [+ $x0 0.3]
     set xtie1 [- $x1 0.3]
@@ -253,10 +257,15 @@ proc ngc::build {P {mode unit}} {
     set gn {}
     for {set i 0} {$i < $nfl} {incr i} {lappend gn loadg}
     set Lr [mos_row pfet $load_w $load_l $dn $gn 0 $yL]
-    # the drains' tracks on either side of a vss rail, vdd outside, as over the pair
-    set tL [row_tracks Lr {vdd vgndp vss vgndn vdd} \
-        [dict create vgndp [list [- $xlink]] vgndn [list $xlink]] [dict create vss $full]]
-    set yLvdd [expr {$yL - ($nL - 1) * 0.5 * $track_pitch}]
+    # the drains' tracks on either side of a vss rail, vdd outside, as over the pair; ready
+    # below them all, where no vdd link from the rail above crosses it
+    set tL [row_tracks Lr {ready vdd vgndp vss vgndn vdd} \
+        [dict create vgndp [list [- $xlink]] vgndn [list $xlink]] [dict create ready $full vss $full]]
+    set yLvdd [- [dict get $tL vgndp] $track_pitch]
+    # the bias tracks that run through the cell, which the array takes to its trunks
+    set bias [dict create]
+    foreach net {vbg vbn vbp} {dict set bias $net [dict get $tP $net]}
+    dict set bias ready [dict get $tL ready]
     set rL [row_gates Lr top {loadg} [dict create loadg [list $xl]]]
     foreach x [xs_of $Lr vdd stripes] {
         vwire m2 $x [dict get $tL vdd] [- $H [/ $supply_w 2.0]] $track_w
@@ -324,6 +333,48 @@ proc ngc::build {P {mode unit}} {
         via1 $xr $to
     }
 
+    # start-up ties below XRB1 and XRB2, in their wells: drain under the XRB's drain and up to
+    # the same gate rail, source onto the ring's vbg link, gate to ready. The tie's poly keeps
+    # 0.26 um from the ring, as the generator keeps XRB's own.
+    set gTie [mos_geom pfet $tie_w $tie_l 1]
+    set tie_coff [dict get $gTie coff]
+    foreach side {-1 1} net {gp gn} {
+        set xR [* $side $xrb]
+        set yR [dict get $rP $net]
+        set xd [- $xR [* $side $rb_coff]]
+        set xTie [+ $xd [* $side $tie_coff]]
+        set xs [+ $xTie [* $side $tie_coff]]
+        set yTie [- $yR [/ $rb_gy 2.0] 0.085 0.26 [dict get $gTie poly_y]]
+        mos_row pfet $tie_w $tie_l [expr {$side < 0 ? [list vbg $net] : [list $net vbg]}] \
+            [list ready] $xTie $yTie
+        rect nwell [- $xR $rb_well_x] [- $yTie [/ $tie_w 2.0] 0.18] [+ $xR $rb_well_x] $yR
+        vwire m1 $xd $yTie $yR $rail_w
+        set xr [+ $xR [* $side [/ $rb_gx 2.0]]]
+        vwire m1 $xr $yTie $yR $rail_w
+        hwire m1 $xr $xs $yTie $rail_w
+        # gate: from the bottom contact out past the well, on met2 at the gate rail's height to
+        # the band crossing, on li under the band and up to ready; a dummy's ends on its vss
+        # track
+        set yg [- $yTie [dict get $gTie pad_y]]
+        set xg [q [+ $xR [* $side [+ $rb_well_x 0.4]]]]
+        mcon $xTie $yg
+        hwire m1 $xTie $xg $yg $rail_w
+        if {$unit} {
+            set xc [* $side $xready]
+            vwire m1 $xg $yg $yR $rail_w
+            via1 $xg $yR
+            hwire m2 $xg $xc $yR $track_w
+            via1 $xc $yR
+            vwire m1 $xc $yR $yBlo $rail_w
+            li_cross $xc $yBlo $yBhi
+            vwire m1 $xc $yBhi [dict get $tL ready] $rail_w
+            via1 $xc [dict get $tL ready]
+        } else {
+            vwire m1 $xg $yg [dict get $tP vss] $rail_w
+            via1 $xg [dict get $tP vss]
+        }
+    }
+
     # top-plate islands in the middle: gate rail, via1, met2, via2, met3, via3, met4
     foreach side {-1 1} net {gp gn} {
         set y [dict get $rP $net]
@@ -368,7 +419,7 @@ proc ngc::build {P {mode unit}} {
             label $net c $layer
         }
         return [dict create x0 $x0 x1 $x1 width [- $x1 $x0] height [- $H $ybot] H $H ybot $ybot \
-            band $gb tB $tB tP $tP]
+            band $gb tB $tB bias $bias]
     }
 
     # enable logic: one row, 4 nfets then 4 pfets and the n-well tap
@@ -393,6 +444,7 @@ proc ngc::build {P {mode unit}} {
     tap_post nsub $xtap $yE $tap_h
     # the jog's vias clear the enable row's stripes, its met2 the row's top track
     set yjog [q [max [expr {$yE + ($nE + 1) * 0.5 * $track_pitch}] [+ $yE $hzE 0.14 0.165]]]
+    if {$yjog + $track_pitch > [dict get $rP gp]} {error "no room for ready's jog above the enable row"}
     if {$xv != $xtap} {
         if {$yjog + $track_pitch > [dict get $tP vbg]} {error "no room for the vdd jog below the pair's tracks"}
         vwire m1 $xtap [- $yE $hzE] $yjog $rail_w
@@ -463,6 +515,7 @@ proc ngc::build {P {mode unit}} {
         vbg m2 [+ $x0 0.3] [dict get $tP vbg] \
         vbn m2 [+ $x0 0.3] [dict get $tP vbn] \
         vbp m2 [+ $x0 0.3] [dict get $tP vbp] \
+        ready m2 [+ $x0 0.3] [dict get $tL ready] \
         en m2 $xen 0.16] {
         box values [um $x] [um $y] [um $x] [um $y]
         label $net c $layer
@@ -475,7 +528,7 @@ proc ngc::build {P {mode unit}} {
     }
 
     return [dict create x0 $x0 x1 $x1 width [- $x1 $x0] height [- $H $ybot] H $H ybot $ybot \
-        band $gb tB $tB tP $tP]
+        band $gb tB $tB bias $bias]
 }
 
 if {![info exists wangle_library]} {

@@ -2,12 +2,13 @@ ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT is not set (the directory that holds sky130A))
 endif
 
-DRAWN := ngc_unit ngc_array
+DRAWN := ngc_unit ngc_array ngc_bias
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 UNIT_PARAMS := design/ngc_unit/ngc_unit_params.spice
 UNIT_VIEWS := design/ngc_unit/ngc_unit.sch design/ngc_unit/ngc_unit.sym $(UNIT_PARAMS)
-LAYOUT_COMMON := layout/draw.tcl $(UNIT_PARAMS)
+BIAS_PARAMS := design/ngc_bias/ngc_bias_params.spice
+BIAS_VIEWS := design/ngc_bias/ngc_bias.sch design/ngc_bias/ngc_bias.sym $(BIAS_PARAMS)
 
 # $(call xschem_netlist,SCH,OUT,EXTRA_TCL); xschem gets a HOME under build/, since it
 # needs ~/.xschem and CI's HOME is empty
@@ -29,22 +30,24 @@ endef
 netlists: $(foreach c,$(DRAWN),build/netlist/$(c).spice build/netlist/$(c).sim.spice)
 layout: $(foreach c,$(DRAWN),build/gds/$(c).gds)
 
+# $(call cell_rules,CELL,LAYOUT_DEPS,PARAMS,VIEWS)
 define cell_rules
-build/netlist/$(1).spice: design/$(1)/$(1).sch $(UNIT_VIEWS) wangle/netlist.py mk/layout.mk | setup
+build/netlist/$(1).spice: design/$(1)/$(1).sch $(4) wangle/netlist.py mk/layout.mk | setup
 	$$(call xschem_netlist,design/$(1)/$(1).sch,$$@,set lvs_netlist 1)
 
-build/netlist/$(1).sim.spice: design/$(1)/$(1).sch $(UNIT_VIEWS) wangle/netlist.py mk/layout.mk | setup
+build/netlist/$(1).sim.spice: design/$(1)/$(1).sch $(4) wangle/netlist.py mk/layout.mk | setup
 	$$(call xschem_netlist,design/$(1)/$(1).sch,$$@,)
 
 # magic runs in build/gds so that nothing it leaves lands in the tree; the script
 # writes the GDS only when the whole cell is drawn and exits 1 otherwise
-build/gds/$(1).gds: layout/$(1).tcl $(LAYOUT_COMMON) $(2)
+build/gds/$(1).gds: layout/$(1).tcl layout/draw.tcl $(3) $(2)
 	@mkdir -p build/gds
 	rm -f $$@
-	cd build/gds && WANGLE_PARAMS=$(CURDIR)/$(UNIT_PARAMS) WANGLE_GDS=$(CURDIR)/$$@ \
+	cd build/gds && WANGLE_PARAMS=$(CURDIR)/$(3) WANGLE_GDS=$(CURDIR)/$$@ \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$(1).tcl </dev/null
 	test -s $$@
 endef
 
-$(eval $(call cell_rules,ngc_unit,))
-$(eval $(call cell_rules,ngc_array,layout/ngc_unit.tcl))
+$(eval $(call cell_rules,ngc_unit,,$(UNIT_PARAMS),$(UNIT_VIEWS)))
+$(eval $(call cell_rules,ngc_array,layout/ngc_unit.tcl,$(UNIT_PARAMS),$(UNIT_VIEWS)))
+$(eval $(call cell_rules,ngc_bias,,$(BIAS_PARAMS),$(BIAS_VIEWS)))

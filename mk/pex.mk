@@ -1,4 +1,4 @@
-PEX_CELLS := ngc_unit ngc_array
+PEX_CELLS := ngc_unit ngc_array ngc_bias
 
 .PHONY: pex
 pex: $(PEX_CELLS:%=build/pex/%.spice)

@@ -235,24 +235,24 @@ def _committed(root, cell):
 
 
 def test_committed_capacitance_against_hand_sum_at_tt(root):
-    # the printed figures at tt: a drawn unit off 42.8699 fF, on 48.0616 fF, k_off 0.915047,
-    # k 0.896539; vgndp's wiring 3994.45 fF, 275.188 fF of it to vgndn, 898.056 fF to gn
-    # and 25.602 fF to gp
-    #   code 0:  63 x 42.8699 + 3994.45 + 275.188 - 0.915047 x (898.056 - 25.602)
-    #            = 2700.80 + 4269.64 - 798.33 = 6172.11 fF
-    #   code 63: 63 x 48.0616 + 4269.64 - 0.896539 x 872.454 = 3027.88 + 4269.64 - 782.19
-    #            = 6515.33 fF
+    # the printed figures at tt: a drawn unit off 43.396 fF, on 48.5833 fF, k_off 0.913444,
+    # k 0.894956; vgndp's wiring 4086.46 fF, 267.188 fF of it to vgndn, 902.898 fF to gn
+    # and 25.3852 fF to gp
+    #   code 0:  63 x 43.396 + 4086.46 + 267.188 - 0.913444 x (902.898 - 25.3852)
+    #            = 2733.95 + 4353.65 - 801.56 = 6286.04 fF
+    #   code 63: 63 x 48.5833 + 4353.65 - 0.894956 x 877.513 = 3060.75 + 4353.65 - 785.34
+    #            = 6629.06 fF
     unit, whole = _committed(root, "ngc_unit"), _committed(root, "ngc_array")
-    printed = {"c_vgnd_off_drawn": 42.8699e-15, "c_vgnd_on_drawn": 48.0616e-15, "k_off": 0.915047, "k": 0.896539}
+    printed = {"c_vgnd_off_drawn": 43.396e-15, "c_vgnd_on_drawn": 48.5833e-15, "k_off": 0.913444, "k": 0.894956}
     for fig, value in printed.items():
         assert unit[(fig, "tt")] == pytest.approx(value, rel=1e-5), fig
-    for fig, value in {"wiring_vgndp": 3994.45e-15, "wiring_vgndp_vgndn": 275.188e-15,
-                       "wiring_vgndp_gn": 898.056e-15, "wiring_vgndp_gp": 25.602e-15}.items():
+    for fig, value in {"wiring_vgndp": 4086.46e-15, "wiring_vgndp_vgndn": 267.188e-15,
+                       "wiring_vgndp_gn": 902.898e-15, "wiring_vgndp_gp": 25.3852e-15}.items():
         assert whole[(fig, "tt")] == pytest.approx(value, rel=1e-5), fig
-    assert whole[("c_vgndp_code_0", "tt")] == pytest.approx(6172.11e-15, rel=1e-4)
-    assert whole[("c_vgndp_code_63", "tt")] == pytest.approx(6515.33e-15, rel=1e-4)
+    assert whole[("c_vgndp_code_0", "tt")] == pytest.approx(6286.04e-15, rel=1e-4)
+    assert whole[("c_vgndp_code_63", "tt")] == pytest.approx(6629.06e-15, rel=1e-4)
     # the gates counted as still, or the other VGND once, would miss by more than 3%
-    assert abs(6172.11 / (6172.11 + 798.33) - 1) > 0.03 and abs(6172.11 / (6172.11 - 275.188) - 1) > 0.03
+    assert abs(6286.04 / (6286.04 + 801.56) - 1) > 0.03 and abs(6286.04 / (6286.04 - 267.188) - 1) > 0.03
 
 
 # compare's table

@@ -222,7 +222,7 @@ def test_missing_port_list_fails_in_magic(tmp_path, root):
 
 def test_inner_labels_are_no_ports(tmp_path, root):
     # the unit names its coupled gates gp and gn, which are not among its ports
-    ports = "vgndp vgndn en vbn vbp vbg vdd vss"
+    ports = "vgndp vgndn en vbn vbp vbg ready vdd vss"
     proc = extract(root, tmp_path, PEX_CELL="ngc_unit", PEX_PORTS=ports,
                    PEX_GDS=str(root / "build" / "gds" / "ngc_unit.gds"))
     assert proc.returncode == 0, proc.stderr

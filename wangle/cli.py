@@ -8,6 +8,9 @@ USAGE = """usage: wangle COMMAND [ARGS]
   size    specs/bbtia.toml              size the cells; write params files and predicted.csv
   compare specs/bbtia.toml              run the benches; print prediction beside ngspice
   netlist RAW OUT                       an xschem netlist made ready for netgen and ngspice
+  settle  [--workers N]                 ngc_bias's stability and the array's start-up;
+                                        write reports/settle-ngc_bias.md
+  null    [--workers N]                 the array's null over corners and mismatch samples
 """
 
 
@@ -42,6 +45,10 @@ def main(argv: list[str] | None = None) -> int:
             from .compare import cli
         elif cmd == "netlist":
             from .netlist import cli
+        elif cmd == "settle":
+            from .settle import cli
+        elif cmd == "null":
+            from .null import cli
         else:
             print(f"wangle: unknown command {cmd!r}\n{USAGE}", file=sys.stderr)
             return 2

@@ -39,6 +39,7 @@ GRID_UM = 0.01
 SWN = (1.0, 0.15)
 SWP = (1.0, 0.35)  # pfet_01v8_lvt needs L >= 0.35 um
 RB = (0.42, 1.0)    # pseudo-resistor pfet W, L
+TIE = (0.42, 0.35)  # start-up tie pfet W, L: off once the bias is ready
 # ngspice puts GMIN across every junction: across the pseudo-resistor's drain junction
 # it is in parallel with the channel, which matters only where the channel is off
 NGSPICE_GMIN_S = 1e-12
@@ -93,6 +94,7 @@ class Sizes:
             "cc_w": self.cc_side, "cc_l": self.cc_side, "cc_m": 1,
             "rb_w": RB[0], "rb_l": RB[1], "rb_m": 1,
             "swn_w": SWN[0], "swn_l": SWN[1], "swp_w": SWP[0], "swp_l": SWP[1], "sw_m": 1,
+            "tie_w": TIE[0], "tie_l": TIE[1], "tie_m": 1,
         }
 
 
@@ -123,8 +125,8 @@ def vcm(corner: Corner) -> float:
     return corner.vdd / 2
 
 
-def pair_op(corner: Corner, l_um: float, **by) -> lookup.OpPoint:
-    return op(NFET, corner, l_um, vcm(corner) - VSRC_V, VSRC_V, **by)
+def pair_op(corner: Corner, l_um: float, vsrc: float = VSRC_V, **by) -> lookup.OpPoint:
+    return op(NFET, corner, l_um, vcm(corner) - vsrc, vsrc, **by)
 
 
 def load_op(corner: Corner, l_um: float, **by) -> lookup.OpPoint:
@@ -180,17 +182,20 @@ def read_gate_wiring(path: Path = WIRING) -> GateWiring:
 
 
 def rb_gate_par(corner: Corner) -> float:
-    """The pseudo-resistor's drain junction and overlap on the gate node (F)."""
+    """The pseudo-resistor's and the tie's drain junction and overlap on the gate node (F);
+    both sit at VSD near 0, the tie off."""
     p = op(PFET, corner, RB[1], 0.1, 0.0, vgs_v=0.0)
-    return (p.capbd_f_um + p.cgdo_f_um) * RB[0]
+    t = op(PFET, corner, TIE[1], 0.1, 0.0, vgs_v=0.0)
+    return (p.capbd_f_um + p.cgdo_f_um) * RB[0] + (t.capbd_f_um + t.cgdo_f_um) * TIE[0]
 
 
 def unit_g(corner: Corner, sizes_pair_w: float, pair_l: float, c_c: float, pair_id_w: float,
-           load_w: float, load_l: float, wiring: GateWiring = NO_WIRING
+           load_w: float, load_l: float, wiring: GateWiring = NO_WIRING, vsrc: float = VSRC_V
            ) -> tuple[float, float, float, float, float, lookup.OpPoint]:
-    """g_u, k, gm, gds_pair, gds_load at one pair current density (A/um): the cell's net
-    per-side conductance under differential drive, g_u = k*gm - gds_pair - gds_load."""
-    p = pair_op(corner, pair_l, id_a_um=pair_id_w)
+    """g_u, k, gm, gds_pair, gds_load at one pair current density (A/um) and source
+    voltage: the cell's net per-side conductance under differential drive,
+    g_u = k*gm - gds_pair - gds_load."""
+    p = pair_op(corner, pair_l, vsrc, id_a_um=pair_id_w)
     w = sizes_pair_w
     cgg, cgd = gate_caps(p, w)
     k = theory.coupling_ratio(c_c, cgg, cgd, rb_gate_par(corner) + wiring.still, wiring.across,
@@ -305,7 +310,7 @@ def choose(spec: BbtiaSpec) -> Sizes:
     tl = tail_op(tt, TAIL_L_UM, gm_id=TAIL_GM_ID)
     tail = fingers(itail / tl.id_a_um)
     for dev, w_um, l_um in ((NFET, pair.w, l), (PFET, load.w, LOAD_L_UM), (NFET, tail.w, TAIL_L_UM),
-                            (NFET, *SWN), (PFET, *SWP), (PFET, *RB)):
+                            (NFET, *SWN), (PFET, *SWP), (PFET, *RB), (PFET, *TIE)):
         kit.check(dev, w_um, l_um)
     return Sizes(l, pair, TAIL_L_UM, tail, LOAD_L_UM, load, side, pair_op(tt, l, gm_id=gm_id).id_a_um)
 
@@ -418,7 +423,7 @@ def write_params(sizes: Sizes, path: Path) -> None:
     lines = [f"* {predicted.GENERATOR}", "* ngc_unit sizes: lengths and widths in um (the kit's scale), m fingers"]
     groups = [("pair_w", "pair_l", "pair_m"), ("tail_w", "tail_l", "tail_m"),
               ("load_w", "load_l", "load_m"), ("cc_w", "cc_l", "cc_m"), ("rb_w", "rb_l", "rb_m"),
-              ("swn_w", "swn_l", "swp_w", "swp_l", "sw_m")]
+              ("swn_w", "swn_l", "swp_w", "swp_l", "sw_m"), ("tie_w", "tie_l", "tie_m")]
     for g in groups:
         lines.append(".param " + " ".join(f"{k}={p[k]:g}" for k in g))
     path.write_text("\n".join(lines) + "\n")
@@ -524,4 +529,25 @@ def cli(argv: list[str]) -> int:
     print(f"least headroom: {where_h}, {least_h * 1e3:.0f} mV; most current: {where_i}, "
           f"{most_i * 1e6:.2f} uA of {I_UNIT_MAX_A * 1e6:.1f} uA")
     array.write_predictions(points, Path(args.wiring), out.parent / "ngc_array")
+    size_bias(spec, sizes, wiring, out.parent / "ngc_bias")
     return 0
+
+
+def size_bias(spec: BbtiaSpec, sizes: Sizes, wiring: GateWiring, out: Path) -> None:
+    from . import bias
+    avt = {d: bias.pelgrom(d) for d in (NFET, PFET)}
+    rf_l, r_f = bias.feedback_resistor(spec)
+    s, points = bias.design(spec, sizes, avt, r_f, wiring=wiring)
+    where_h, least_h = bias.check_headroom(points)
+    where_i, most_i = bias.check_supply(points)
+    extra = bias.start_up(s, spec)
+    bias.write_params(s, extra, rf_l, out / "ngc_bias_params.spice")
+    predicted.write(bias.predictions(spec, s, points, avt, r_f, wiring), out / "predicted.csv")
+    print(f"ngc_bias: rref {s.rref:g} ohm, A_VT {avt[NFET] * 1e3:.2f} (nfet) and "
+          f"{avt[PFET] * 1e3:.2f} mV um (pfet), R_F {RF_NOTE.format(l=rf_l)}")
+    print(bias.report(points, spec, r_f))
+    print(f"least headroom: {where_h}, {least_h * 1e3:.0f} mV; most supply at code 63: {where_i}, "
+          f"{most_i * 1e3:.3f} mA of {bias.I_SHARE_A * 1e3:.1f} mA")
+
+
+RF_NOTE = "res_high_po 1.41 x {l:g} um"

@@ -9,9 +9,9 @@ V {}
 S {}
 E {}
 L 4 -100 -140 100 -140 {}
-L 4 100 -140 100 140 {}
-L 4 100 140 -100 140 {}
-L 4 -100 140 -100 -140 {}
+L 4 100 -140 100 170 {}
+L 4 100 170 -100 170 {}
+L 4 -100 170 -100 -140 {}
 L 7 100 -40 120 -40 {}
 T {vgndp} 95 -44 0 1 0.2 0.2 {}
 B 5 117.5 -42.5 122.5 -37.5 {name=vgndp dir=inout}
@@ -45,12 +45,15 @@ B 5 -122.5 87.5 -117.5 92.5 {name=vbp dir=in}
 L 7 -120 120 -100 120 {}
 T {vbg} -95 116 0 0 0.2 0.2 {}
 B 5 -122.5 117.5 -117.5 122.5 {name=vbg dir=in}
+L 7 -120 150 -100 150 {}
+T {ready} -95 146 0 0 0.2 0.2 {}
+B 5 -122.5 147.5 -117.5 152.5 {name=ready dir=in}
 L 7 0 -160 0 -140 {}
 T {vdd} 4 -136 0 0 0.2 0.2 {}
 B 5 -2.5 -162.5 2.5 -157.5 {name=vdd dir=inout}
-L 7 0 140 0 160 {}
-T {vss} 4 124 0 0 0.2 0.2 {}
-B 5 -2.5 157.5 2.5 162.5 {name=vss dir=inout}
+L 7 0 170 0 190 {}
+T {vss} 4 154 0 0 0.2 0.2 {}
+B 5 -2.5 187.5 2.5 192.5 {name=vss dir=inout}
 T {@symname} -45 -10 0 0 0.3 0.3 {}
 T {@name} 105 -160 0 0 0.2 0.2 {}
-T {6-bit negative conductance, -code x g_u per side} -95 150 0 0 0.15 0.15 {layer=8}
+T {6-bit negative conductance, -code x g_u per side} -95 180 0 0 0.15 0.15 {layer=8}

@@ -11,8 +11,9 @@ C {devices/ipin.sym} 40 -800 0 0 {name=p3 lab=en}
 C {devices/ipin.sym} 40 -770 0 0 {name=p4 lab=vbn}
 C {devices/ipin.sym} 40 -740 0 0 {name=p5 lab=vbp}
 C {devices/ipin.sym} 40 -710 0 0 {name=p6 lab=vbg}
-C {devices/iopin.sym} 40 -680 0 0 {name=p7 lab=vdd}
-C {devices/iopin.sym} 40 -650 0 0 {name=p8 lab=vss}
+C {devices/ipin.sym} 40 -680 0 0 {name=p7 lab=ready}
+C {devices/iopin.sym} 40 -650 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} 40 -620 0 0 {name=p9 lab=vss}
 T {ngc_unit: cross-coupled lvt pair, gates AC-coupled to the opposite VGND} 200 -900 0 0 0.4 0.4 {}
 T {sizes: design/ngc_unit/ngc_unit_params.spice (written by wangle size)} 200 -870 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -640 0 0 {name=ML1
@@ -135,6 +136,43 @@ C {devices/lab_pin.sym} 760 -420 0 1 {name=l15 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 840 -530 0 0 {name=l16 sig_type=std_logic lab=vbg}
 C {devices/lab_pin.sym} 840 -500 0 0 {name=l17 sig_type=std_logic lab=vbg}
 C {devices/lab_pin.sym} 880 -500 0 1 {name=l18 sig_type=std_logic lab=vbg}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 140 -340 0 0 {name=TIE1
+L=\{tie_l\}
+W=\{tie_w\}
+nf=1
+mult=\{tie_m\}
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 160 -370 0 1 {name=l55 sig_type=std_logic lab=vbg}
+C {devices/lab_pin.sym} 160 -340 0 1 {name=l56 sig_type=std_logic lab=vbg}
+C {devices/lab_pin.sym} 160 -310 0 1 {name=l57 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 120 -340 0 0 {name=l58 sig_type=std_logic lab=ready}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -340 0 1 {name=TIE2
+L=\{tie_l\}
+W=\{tie_w\}
+nf=1
+mult=\{tie_m\}
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 840 -370 0 0 {name=l59 sig_type=std_logic lab=vbg}
+C {devices/lab_pin.sym} 840 -340 0 0 {name=l60 sig_type=std_logic lab=vbg}
+C {devices/lab_pin.sym} 840 -310 0 0 {name=l61 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 880 -340 0 1 {name=l62 sig_type=std_logic lab=ready}
+T {XTIE: gate to vbg while ready is low, in the XRB's n-well} 40 -400 0 0 0.25 0.25 {}
 T {loads} 180 -720 0 0 0.3 0.3 {}
 T {XRB: pfet at VGS = 0, own n-well on vbg} 40 -560 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -500 0 0 {name=C1 model=cap_mim_m3_1 W=\{cc_w\} L=\{cc_l\} MF=\{cc_m\} spiceprefix=X

@@ -4,7 +4,7 @@
 * Each switch is a behavioural source that, open, holds the resistor's far end at the
 * voltage of its near end, so that no current flows; ngspice's own S switch reads open in
 * an AC analysis whatever its control.
-.subckt ngc_array vgndp vgndn b0 b1 b2 b3 b4 b5 vbn vbp vbg vdd vss
+.subckt ngc_array vgndp vgndn b0 b1 b2 b3 b4 b5 vbn vbp vbg ready vdd vss
 R0 vgndp n0 -10k
 B0 n0 vgndn V = v(vgndp,vgndn)*(1 - u(v(b0,vss) - 0.3))
 R1 vgndp n1 -5k

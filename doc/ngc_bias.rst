@@ -1,0 +1,146 @@
+ngc_bias
+========
+
+ngc_bias is the constant-gm bias of the negative-conductance array ngc_array. It holds
+the pair's gm in each unit in proportion to 1/rref, where rref is a 1% resistor off the
+chip, so that the array's step g_u and the null code stay inside their window over
+process, supply and temperature. ``wangle size`` sizes it from the gm/ID tables and
+writes ``design/ngc_bias/ngc_bias_params.spice`` and ``design/ngc_bias/predicted.csv``.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - port
+     - direction
+     - use
+   * - rref
+     - inout
+     - The reference resistor to vss, off the chip. Its value is the ``rref`` parameter
+       of the sizes, a value of the E96 series.
+   * - vbn
+     - out
+     - Gate of every unit's tail.
+   * - vbp
+     - out
+     - Gate of every unit's loads.
+   * - vbg
+     - out
+     - DC level of every unit's coupled gates, through the pseudo-resistors.
+   * - ready
+     - out
+     - Low while the reference starts, high a few microseconds after its current is up.
+       While it is low, a tie in every unit holds the coupled gates at vbg.
+   * - vdd, vss
+     - inout
+     - Supply.
+
+Operation
+---------
+
+The reference is a beta multiplier. XCORE, a diode, and XWIDE, eight times wider with
+its source on rref, carry equal currents set by the pfet mirror XMIRROR and XFEED. The
+difference of their gate-source voltages stands across rref, so the current is set by
+rref and by the devices' gm/ID, and XCORE sits at the pair's inversion level, which makes
+the pair's gm track 1/rref.
+
+Three copies carry the current to the array. XTAILFEED feeds eight units' worth of tail
+(XTAILCOPY) under eight units' worth of pair (XTAILCASCODE, gate vbg). Its drain is vbn,
+so the tail's copy sits at the same drain voltage as the tails in the array, and the
+tails' current follows the copy at every corner. XLOADSINK, one unit's tail on vbn,
+draws one unit's current from XLOADCOPY, a diode of a unit's two loads, which makes vbp.
+Its drain sits at vbp rather than at the tails' drain voltage, which moves the loads'
+current by a few percent against the pair's but leaves g_u alone; a cascode there would
+take the headroom that the tails need at ss_cold. XGATESINK and the low-overdrive diode XGATEBIAS feed XGATEFEED, which drives
+the diode XGATECOPY to make vbg. Its length and width set the pair's source voltage; the
+tool picks them for the most headroom at the worst corner.
+
+The start-up senses the reference through XSENSE, a few fingers of the mirror, against
+the weak sink XSINK. With no current in the reference, ``up`` is low, ``kick`` is high
+and XSTART pulls the mirror's gate down. Once ``up`` is high, XCHARGE charges the MOS
+capacitor XHOLD through a small current, and two inverters turn the ramp into ready.
+
+XCOMP, a pfet MOS capacitor on the mirror's gate, keeps the loop stable with capacitance
+on rref.
+
+Results
+-------
+
+The table holds the tool's prediction for the drawn cells beside the extraction of
+ngc_bias and ngc_array together, without mismatch. The predictions come from
+``wangle size`` and the measurements from ``make null``, both of the run of 2026-12-20.
+The null's window is 29.5 to 33.5, and the step's budget is 0.191 to 0.207 mS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - corner
+     - step predicted (mS)
+     - step extracted (mS)
+     - null predicted
+     - null extracted
+     - supply at code 63 predicted (mA)
+     - supply at code 63 extracted (mA)
+   * - tt
+     - 0.1984
+     - 0.1972
+     - 31.36
+     - 31.54
+     - 1.634
+     - 1.679
+   * - ss_cold
+     - 0.1919
+     - 0.1915
+     - 32.11
+     - 32.18
+     - 1.307
+     - 1.335
+   * - ss_hot
+     - 0.1935
+     - 0.1910
+     - 31.68
+     - 32.10
+     - 1.836
+     - 1.857
+   * - ff_cold
+     - 0.1999
+     - 0.1988
+     - 31.75
+     - 31.93
+     - 1.404
+     - 1.495
+   * - sf
+     - 0.1954
+     - 0.1941
+     - 31.84
+     - 32.06
+     - 1.604
+     - 1.618
+   * - fs
+     - 0.2008
+     - 0.2004
+     - 30.99
+     - 31.05
+     - 1.659
+     - 1.492
+
+Over 30 fixed-seed mismatch samples with rref at -1% and at +1%, 358 of the 360 extracted
+samples hold the null inside its window. The two that do not are at ss_cold, and the
+report ``null-ngc_array.md`` names them. The schematic's g_u is 4% to 6% above the drawn
+cell's, since the schematic has no wiring on the coupled gates, so its nulls sit lower
+and 59 of its 360 samples fall below 29.5.
+
+The reference is stable with 0, 10 and 50 pF on rref at every corner. After a step of the
+code from 0 to 63 and after a 5 uA pulse drawn from rref it settles into 0.1% within
+0.35 us, with no ringing left (report ``settle-ngc_bias.md``, run of 2026-12-20).
+
+After the supply rises at ss_cold, ready rises at 8.5 us on the extraction, and 20 us
+after the ramp's start the step at code 31 is within 0.04% of its settled value. After the
+group of 32 is enabled at ss_cold (code 31 to 63), the extracted step stays 1.4% below its
+settled value, at 0.1888 mS, outside the budget. The schematic shows 0.15% in the same
+run, so the kick comes through the extracted wiring, and it decays only with the
+pseudo-resistors. This is a listed miss.

@@ -9,7 +9,7 @@ four-phase 25% ring LO. The plan is the architecture document; the specification
 locked limits file `signoff/rxtile.limits.toml`.
 
 Commands run from the project's root as `python -m wangle COMMAND` (tables, spec, size,
-compare, netlist). The Makefile runs them with `.venv/bin/python` and makes `.venv` first
+compare, netlist, null, settle). The Makefile runs them with `.venv/bin/python` and makes `.venv` first
 when it is missing.
 
 ## Two commands on a fresh machine
@@ -27,7 +27,11 @@ and writes each binary group of the array as one subcircuit whose devices carry 
 group's count in `m` and `mult`), `make layout` (Magic), `make pex` (the project's own
 flattened, merged Magic extraction that the benches and the sign-off simulate after
 layout), `make wiring` (the estimate of each drawn cell's wiring capacitance from its
-GDS, committed in `design/CELL/wiring.csv`) and `make compare`.
+GDS, committed in `design/CELL/wiring.csv`) and `make compare`. Two characterisations of
+the array on its bias `ngc_bias` run apart from CI and write their reports:
+`make null` (the null code over corners and fixed-seed mismatch, with rref at -1% and
++1%) and `make settle` (the bias's settling with capacitance on rref, and the array's
+step 20 us after the supply or an enable rises).
 
 ## Tools it needs
 
@@ -41,8 +45,8 @@ built yet, which CI prints.
 
 ## Layout of the tree
 
-    wangle/      spec, kit, tables, lookup, theory, size, array, predicted, sim, measure,
-                 compare, netlist, pex, wiring, probe
+    wangle/      spec, kit, tables, lookup, theory, size, bias, array, predicted, sim,
+                 measure, compare, netlist, pex, wiring, probe, null, settle
     specs/       bbtia.toml: the tile's inputs; targets and corners come from the limits
     design/      xschem schematics and symbols per cell, generated *_params.spice,
                  predicted.csv and wiring.csv
@@ -50,6 +54,9 @@ built yet, which CI prints.
                  drawn with the kit's device generators, extract.tcl (make pex)
     benches/     ngspice decks
     signoff/     rxtile.toml, rxtile.limits.toml (locked copy), pending
-    doc/         design_review.rst: the design review's findings and what covers each
-    reports/     compare-CELL.md: the prediction-against-ngspice tables, generated
+    doc/         design_review.rst: the design review's findings and what covers each;
+                 ngc_bias.rst: the bias
+    reports/     compare-CELL.md: the prediction-against-ngspice tables;
+                 null-ngc_array.md and settle-ngc_bias.md: the characterisations; all
+                 generated
     tests/       cases/ (own inputs), fixtures/ (taken from elsewhere), faults/ (patches)
