@@ -67,7 +67,7 @@ def test_null_at_tt_against_a_hand_calculation_from_the_printed_figures(root):
     hand = (1 / 180 + 1 / r_f) / g
     assert p[("m_null", "tt")] == pytest.approx(hand, rel=1e-5)
     assert bias.null(spec, r_f, g) == pytest.approx(hand, rel=1e-12)
-    # R_F at tt is the spec's 1.5 kohm; a swapped R_O and R_F would read 5.6 times lower
+    # R_F at tt is 1.5 kohm; a swapped R_O and R_F would read 5.6 times lower
     assert r_f == pytest.approx(1500, rel=0.01)
     assert 25 < hand < 38
 

@@ -13,6 +13,13 @@ from .spec import BbtiaSpec, Corner
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "design" / "ngc_bias"
+# the bias and the array together, in each view: the bias first
+NETLISTS = {
+    "schematic": (ROOT / "build" / "netlist" / "ngc_bias.sim.spice",
+                  ROOT / "build" / "netlist" / "ngc_array.sim.spice"),
+    "extracted": (ROOT / "build" / "pex" / "ngc_bias.spice",
+                  ROOT / "build" / "pex" / "ngc_array.spice"),
+}
 NFET, PFET = size.NFET, size.PFET
 
 # a beta multiplier: core (diode) and wide (RATIO times core, source on rref) below, the
@@ -545,7 +552,7 @@ def write_params(s: BiasSizes, extra: dict[str, float], rf_l: float, path: Path)
     path.write_text("\n".join(lines) + "\n")
 
 
-# the plan's share of the supply row for array and bias at code 63
+# most supply current of array and bias together at code 63
 I_SHARE_A = 2.0e-3
 
 

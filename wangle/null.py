@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import measure, sim
+from . import bias, measure, sim
 from .bias import EXTREME_OF_30, NULL_MAX, NULL_MIN
 from .compare import read_predicted
 from .spec import Corner, load_bbtia
@@ -23,13 +23,7 @@ DECK = ROOT / "benches" / "ngc_null.sp"
 SPEC = ROOT / "specs" / "bbtia.toml"
 PREDICTED = ROOT / "design" / "ngc_bias" / "predicted.csv"
 REPORT = ROOT / "reports" / "null-ngc_array.md"
-# bias first, then the array, in each view
-VIEWS = {
-    "schematic": (ROOT / "build" / "netlist" / "ngc_bias.sim.spice",
-                  ROOT / "build" / "netlist" / "ngc_array.sim.spice"),
-    "extracted": (ROOT / "build" / "pex" / "ngc_bias.spice",
-                  ROOT / "build" / "pex" / "ngc_array.spice"),
-}
+VIEWS = bias.NETLISTS
 SAMPLES = 30
 RREF_ERRORS = (-0.01, 0.01)
 # what the deck prints once a run, and at each code

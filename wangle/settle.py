@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 from scipy import interpolate
 
-from . import probe, sim
+from . import bias, probe, sim
 from .spec import load_bbtia
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,13 +24,7 @@ AC_BENCH = ROOT / "benches" / "settle_g_ac.sp"
 BIAS_PARAMS = ROOT / "design" / "ngc_bias" / "ngc_bias_params.spice"
 SPEC = ROOT / "specs" / "bbtia.toml"
 REPORT = ROOT / "reports" / "settle-ngc_bias.md"
-# view -> (ngc_bias, ngc_array)
-VIEWS = {
-    "schematic": (ROOT / "build" / "netlist" / "ngc_bias.sim.spice",
-                  ROOT / "build" / "netlist" / "ngc_array.sim.spice"),
-    "extracted": (ROOT / "build" / "pex" / "ngc_bias.spice",
-                  ROOT / "build" / "pex" / "ngc_array.spice"),
-}
+VIEWS = bias.NETLISTS
 GUARDED = ("rref", "vbn", "vbp", "vbg", "ready", "vgndp", "vgndn")
 # the vectors the transient bench writes to settle.txt, in its order
 WRITTEN = ("v(rref)", "v(vbn)", "v(vbg)", "v(ready)", "i(vp)", "i(vn)", "v(vdd)")
