@@ -51,15 +51,6 @@ def test_most_supply_in_both_orders_and_just_past_the_share():
         bias.check_supply([a, point(COLD, {}, 26e-6, 362e-6 + 1e-9)])
 
 
-def test_nearest_one_percent_resistor():
-    assert bias._nearest_e96(1620.0) == pytest.approx(1620.0)
-    # 1633 lies between 1620 and 1650, nearer 1620 in ratio
-    assert bias._nearest_e96(1633.0) == pytest.approx(1620.0)
-    assert bias._nearest_e96(1640.0) == pytest.approx(1650.0)
-    # across a decade: 9.9 kohm goes to 10.0 kohm
-    assert bias._nearest_e96(9900.0) == pytest.approx(10000.0)
-
-
 def test_null_at_tt_against_a_hand_calculation_from_the_printed_figures(root):
     spec = load_bbtia(root / "specs" / "bbtia.toml")
     p = predicted(root)

@@ -51,8 +51,6 @@ KIND = {"core": NFET, "wide": NFET, "mirror": PFET, "feed": PFET, "tailfeed": PF
         "tailcascode": NFET, "tailcopy": NFET, "gatesink": NFET, "gatebias": PFET,
         "gatefeed": PFET, "gatecopy": NFET,
         "loadsink": NFET, "loadcopy": PFET}
-# largest current of the bias itself at any corner
-I_BIAS_MAX_A = 0.25e-3
 # one percent resistors
 E96 = (1.00, 1.02, 1.05, 1.07, 1.10, 1.13, 1.15, 1.18, 1.21, 1.24, 1.27, 1.30, 1.33, 1.37,
        1.40, 1.43, 1.47, 1.50, 1.54, 1.58, 1.62, 1.65, 1.69, 1.74, 1.78, 1.82, 1.87, 1.91,
@@ -357,12 +355,6 @@ def _e96_pair(r: float) -> tuple[float, float]:
     below = max(v for v in values if v <= r * (1 + 1e-12))
     above = min(v for v in values if v > r * (1 + 1e-12))
     return round(below, 6), round(above, 6)
-
-
-def _nearest_e96(r: float) -> float:
-    decade = 10 ** math.floor(math.log10(r))
-    best = min((abs(math.log(v * d / r)), v * d) for d in (decade, decade * 10) for v in E96)
-    return round(best[1], 6)
 
 
 def trim(s: BiasSizes, corner: Corner, target: float, wiring: size.GateWiring) -> float:
