@@ -5,7 +5,7 @@ The null M_null = (1/R_O + 1/R_F)/step is measured with the array on its constan
 
 ## Results
 
-61 of the 720 samples lie outside 29.5 to 33.5. The worst sample, nearest a limit or furthest past one, is seed 30 at ss_cold on the extracted view with rref -1%, M_null = 34.930. On the schematic view it is seed 6 at fs on the schematic view with rref -1%, M_null = 28.580. On the extracted view it is seed 30 at ss_cold on the extracted view with rref -1%, M_null = 34.930.
+61 of the 720 samples lie outside 29.5 to 33.5. The worst sample, nearest a limit or furthest past one, is seed 30 at ss_cold on the extracted view with rref -1%, M_null = 34.930. On the schematic view it is seed 6 at fs with rref -1%, M_null = 28.580. On the extracted view it is seed 30 at ss_cold with rref -1%, M_null = 34.930.
 
 In 2 runs an operating point converged only through source stepping or ngspice's transient fallback, which may find another state than gmin stepping; their values stand in the tables.
 
