@@ -175,8 +175,9 @@ Findings
        A_VT/sqrt(WLm) and its sensitivity. ``make null`` (run of 2026-12-20, report
        ``null-ngc_array.md``) runs 30 fixed-seed samples with rref at -1% and +1% at every
        corner on both views. On the extraction 358 of 360 samples hold the null within
-       29.5 to 33.5; the two misses are at ss_cold (greatest 34.93, an operating point that
-       converged only through source stepping). The measured spread within each rref is
+       29.5 to 33.5. The two misses are at ss_cold: 33.67, a clean sample, and 34.93,
+       whose operating point converged only through source stepping. The measured spread
+       within each rref is
        1.06% to 1.93% against a predicted 0.91% to 1.32%. The signoff row
        ``null_mismatch`` holds the same at tt on the extraction. On the schematic, whose
        g_u is 4% to 6% above the drawn cell's, 59 of 360 samples fall below 29.5; these

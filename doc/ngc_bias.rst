@@ -129,8 +129,10 @@ The null's window is 29.5 to 33.5, and the step's budget is 0.191 to 0.207 mS.
      - 1.492
 
 Over 30 fixed-seed mismatch samples with rref at -1% and at +1%, 358 of the 360 extracted
-samples hold the null inside its window. The two that do not are at ss_cold, and the
-report ``null-ngc_array.md`` names them. The schematic's g_u is 4% to 6% above the drawn
+samples hold the null inside its window. The two that do not are at ss_cold: one at
+33.67 and one at 34.93, whose operating point converged only through source stepping. The
+measured spread at ss_cold, 1.9% within each rref, is larger than the 1.3% the tool
+predicts from the shared devices alone. The schematic's g_u is 4% to 6% above the drawn
 cell's, since the schematic has no wiring on the coupled gates, so its nulls sit lower
 and 59 of its 360 samples fall below 29.5.
 
