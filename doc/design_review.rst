@@ -122,8 +122,9 @@ Findings
      - Each bench runs one process per corner, the im3 search is capped in transients on
        the extracted netlist, the long forms run in ``make characterise`` outside CI,
        and every issue re-times its part (9, 12).
-     - Started. The costs below cover ngc_unit, ngc_array and its probe, and ``.ci/run``
-       takes 9 min 10 s on 2 cores; each later part is timed by its issue.
+     - Started. The costs below cover ngc_unit, ngc_array and its probe, ngc_bias and the
+       signoff row ``null_mismatch``, and ``.ci/run`` takes 16 min 35 s on 2 cores; each
+       later part is timed by its issue.
    * - DR-8 noise floor
      - With an amplifier of 10 nV/rtHz the penalty at code 31 is near -12 dB, below the
        first floor of -10 dB, so a sound design fails.
@@ -260,7 +261,7 @@ Findings
 Costs on 2 cores
 ----------------
 
-Measured on 2026-12-19 on this project's machine, with cores limited by
+Measured on 2026-12-19 and 2026-12-20 on this project's machine, with cores limited by
 ``taskset -c 0,1`` (2 cores) or one ``taskset`` core, in a clean clone running
 ``.ci/run`` with an empty HOME where the run says so.
 
@@ -285,16 +286,28 @@ Measured on 2026-12-19 on this project's machine, with cores limited by
    * - ``make tables`` (15 runs, 3 devices x 5 processes, 3 temperatures each)
      - 385 s of runs, on 2 workers
      - ``.ci/run``, 2 cores
-   * - ``make pex`` (ngc_unit and ngc_array, flattened, merged)
-     - 43 s, of which ngc_array about 42 s
+   * - ``make pex`` (ngc_unit, ngc_array and ngc_bias, flattened, merged)
+     - 50 s, of which ngc_array about 42 s and ngc_bias 7 s
      - one core
    * - ``make wiring`` (the estimate from each GDS)
      - 1.6 s ngc_unit, 70.7 s ngc_array
      - ``.ci/run``, 2 cores
-   * - ``signoff run signoff/rxtile.toml`` whole: DRC, LVS and pex of ngc_unit and ngc_array,
-       the spec rows open
-     - DRC 124 s, LVS 64 s, pex 56 s
+   * - ``wangle size`` (ngc_unit, then ngc_bias with its mismatch and corner solves)
+     - 5 min 42 s, of which ngc_bias about 5 min
+     - one core
+   * - ``signoff run signoff/rxtile.toml`` whole: DRC, LVS and pex of ngc_unit, ngc_array
+       and ngc_bias, the row ``null_mismatch`` (60 samples at tt on the extraction), the
+       other spec rows open
+     - DRC 153 s, LVS 76 s, pex 66 s, spec 191 s
      - ``.ci/run``, 2 cores
+   * - ``make null`` (36 runs: 6 corners, 2 views, 2 values of rref with 30 samples each,
+       and a nominal run a corner and view), outside CI
+     - 293 s on 4 workers, 23 min on one
+     - ``wangle null``, run of 2026-12-20
+   * - ``make settle`` (24 stability transients, 8 start-up transients with their AC
+       runs), outside CI
+     - 71 s on 4 workers, about 4 min of one core
+     - ``wangle settle``, run of 2026-12-20
    * - the array probe at code 31, one 1.95 MHz tone of 50 mV through R_O = 180 ohm, an
        ideal gain-100 amplifier holding the virtual grounds, the bias held by fixed
        sources, 2 ns steps
@@ -303,7 +316,7 @@ Measured on 2026-12-19 on this project's machine, with cores limited by
      - ``python -m wangle.probe`` at tt, one core, three runs each (one on the flat)
    * - ``.ci/run`` whole on a clean clone, HOME empty (setup, tables, size, netlists,
        layout, pex, compare, wiring, sign-off, pytest)
-     - 9 min 10 s
+     - 16 min 35 s
      - ``taskset -c 0,1``
 
 The combined library loads in a quarter of a second, so one process a bench and corner
