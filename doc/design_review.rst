@@ -286,9 +286,10 @@ Measured on 2026-12-19 and 2026-12-20 on this project's machine, with cores limi
    * - ``make tables`` (15 runs, 3 devices x 5 processes, 3 temperatures each)
      - 385 s of runs, on 2 workers
      - ``.ci/run``, 2 cores
-   * - ``make pex`` (ngc_unit, ngc_array and ngc_bias, flattened, merged)
-     - 50 s, of which ngc_array about 42 s and ngc_bias 7 s
-     - one core
+   * - ``make netlists layout pex`` for ngc_unit, ngc_array and ngc_bias (flattened,
+       merged extraction)
+     - 50 to 66 s
+     - one make, run of 2026-12-20
    * - ``make wiring`` (the estimate from each GDS)
      - 1.6 s ngc_unit, 70.7 s ngc_array
      - ``.ci/run``, 2 cores
