@@ -144,5 +144,7 @@ After the supply rises at ss_cold, ready rises at 8.5 us on the extraction, and 
 after the ramp's start the step at code 31 is within 0.04% of its settled value. After the
 group of 32 is enabled at ss_cold (code 31 to 63), the extracted step stays 1.4% below its
 settled value, at 0.1888 mS, outside the budget. The schematic shows 0.15% in the same
-run, so the kick comes through the extracted wiring, and it decays only with the
-pseudo-resistors. This is a listed miss.
+run. On the extraction the group's coupled gates take a differential kick as its source
+falls 0.35 V and en rises: gp moves -10.6 mV and gn +4.0 mV, since gn couples 3.6 fF to
+en against 0.06 fF for gp, and gp 5.1 fF to the unit's inner nets against 1.7 fF for gn.
+The offset decays only with the pseudo-resistors. This is a listed miss.
