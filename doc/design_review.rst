@@ -82,15 +82,13 @@ Findings
        ``design/ngc_unit/wiring.csv``), and the current each corner needs is solved from it.
        The g_u bench holds the drawn cell within 0.7% of 0.2 mS and the schematic within
        1.7% of its own prediction at all six corners, and the array's step lies within 1.7%
-       of its prediction on the schematic and the extraction except the extraction at sf,
-       where the ideal-bias bench's operating point lands in a wrong state at codes 31, 35
-       and 63 (``make compare``, run of 2026-12-20, reports ``compare-ngc_unit.md`` and
-       ``compare-ngc_array.md``). Tests in ``tests/test_size.py`` hold the coupling ratio
+       of its prediction on the schematic and the extraction (``make compare``, run of
+       2026-12-20, reports ``compare-ngc_unit.md`` and ``compare-ngc_array.md``). Tests in ``tests/test_size.py`` hold the coupling ratio
        with wiring to a hand calculation. On the constant-gm bias ngc_bias, ``wangle size``
        predicts the null per corner with R_F at its corner (``design/ngc_bias/predicted.csv``),
        and ``make null`` (run of 2026-12-20, report ``null-ngc_array.md``) measures it
-       without mismatch at all six corners: 31.05 to 32.18 on the extraction, each within
-       1.3% of its prediction. The extracted step there is 0.1910 to 0.2004 mS, so ss_hot
+       without mismatch at all six corners: 31.08 to 32.17 on the extraction, each within
+       1.3% of its prediction. The extracted step there is 0.1910 to 0.2002 mS, so ss_hot
        sits at the budget's lower edge (-4.5%). ``tests/test_bias.py`` holds the null at tt
        to a hand calculation from the printed g_u and R_F.
    * - DR-5 gm/ID tables
@@ -176,13 +174,12 @@ Findings
        A_VT/sqrt(WLm) and its sensitivity. ``make null`` (run of 2026-12-20, report
        ``null-ngc_array.md``) runs 30 fixed-seed samples with rref at -1% and +1% at every
        corner on both views. On the extraction 358 of 360 samples hold the null within
-       29.5 to 33.5. The two misses are at ss_cold: 33.67, a clean sample, and 34.93,
+       29.5 to 33.5. The two misses are at ss_cold: 33.54, a clean sample, and 34.75,
        whose operating point converged only through source stepping. The measured spread
-       within each rref is
-       1.06% to 1.93% against a predicted 0.91% to 1.32%. The signoff row
-       ``null_mismatch`` holds the same at tt on the extraction. On the schematic, whose
-       g_u is 4% to 6% above the drawn cell's, 59 of 360 samples fall below 29.5; these
-       are listed misses in the report.
+       within each rref is 0.96% to 1.71% against a predicted 0.91% to 1.32%. The signoff
+       row ``null_mismatch`` holds the same at tt on the extraction. On the schematic,
+       whose g_u is 5% to 7% above the drawn cell's, 86 of 360 samples fall below 29.5;
+       these are listed misses in the report.
    * - DR-12 capacitance on rref
      - About 30 pF of pad, package and board capacitance across a 4 kohm rref bypasses
        the resistor that holds the constant-gm loop's gain below 1. Near 5 MHz, in the

@@ -86,65 +86,64 @@ The null's window is 29.5 to 33.5, and the step's budget is 0.191 to 0.207 mS.
      - supply at code 63 predicted (mA)
      - supply at code 63 extracted (mA)
    * - tt
-     - 0.1984
-     - 0.1972
-     - 31.36
-     - 31.54
-     - 1.634
-     - 1.679
+     - 0.1983
+     - 0.1971
+     - 31.37
+     - 31.56
+     - 1.644
+     - 1.690
    * - ss_cold
      - 0.1919
      - 0.1915
-     - 32.11
-     - 32.18
-     - 1.307
-     - 1.335
+     - 32.10
+     - 32.17
+     - 1.315
+     - 1.344
    * - ss_hot
      - 0.1935
      - 0.1910
      - 31.68
-     - 32.10
-     - 1.836
-     - 1.857
+     - 32.09
+     - 1.847
+     - 1.868
    * - ff_cold
-     - 0.1999
-     - 0.1988
-     - 31.75
-     - 31.93
-     - 1.404
-     - 1.495
+     - 0.1997
+     - 0.1985
+     - 31.79
+     - 31.97
+     - 1.413
+     - 1.504
    * - sf
-     - 0.1954
-     - 0.1941
-     - 31.84
-     - 32.06
-     - 1.604
-     - 1.618
+     - 0.1953
+     - 0.1940
+     - 31.85
+     - 32.07
+     - 1.614
+     - 1.628
    * - fs
-     - 0.2008
-     - 0.2004
-     - 30.99
-     - 31.05
-     - 1.659
-     - 1.492
+     - 0.2007
+     - 0.2002
+     - 31.00
+     - 31.08
+     - 1.670
+     - 1.502
 
 Over 30 fixed-seed mismatch samples with rref at -1% and at +1%, 358 of the 360 extracted
 samples hold the null inside its window. The two that do not are at ss_cold: one at
-33.67 and one at 34.93, whose operating point converged only through source stepping. The
-measured spread at ss_cold, 1.9% within each rref, is larger than the 1.3% the tool
-predicts from the shared devices alone. The schematic's g_u is 4% to 6% above the drawn
+33.54 and one at 34.75, whose operating point converged only through source stepping. The
+measured spread at ss_cold, 1.7% within each rref, is larger than the 1.3% the tool
+predicts from the shared devices alone. The schematic's g_u is 5% to 7% above the drawn
 cell's, since the schematic has no wiring on the coupled gates, so its nulls sit lower
-and 59 of its 360 samples fall below 29.5.
+and 86 of its 360 samples fall below 29.5.
 
 The reference is stable with 0, 10 and 50 pF on rref at every corner. After a step of the
 code from 0 to 63 and after a 5 uA pulse drawn from rref it settles into 0.1% within
 0.35 us, with no ringing left (report ``settle-ngc_bias.md``, run of 2026-12-20).
 
 After the supply rises at ss_cold, ready rises at 8.5 us on the extraction, and 20 us
-after the ramp's start the step at code 31 is within 0.04% of its settled value. After the
-group of 32 is enabled at ss_cold (code 31 to 63), the extracted step stays 1.4% below its
-settled value, at 0.1888 mS, outside the budget. The schematic shows 0.15% in the same
-run. On the extraction the group's coupled gates take a differential kick as its source
-falls 0.35 V and en rises: gp moves -10.6 mV and gn +4.0 mV, since gn couples 3.6 fF to
-en against 0.06 fF for gp, and gp 5.1 fF to the unit's inner nets against 1.7 fF for gn.
-The offset decays only with the pseudo-resistors. This is a listed miss.
+after the ramp's start the step at code 31 is within 0.1% of its settled value. After the
+group of 32 is enabled at ss_cold (code 31 to 63), the extracted step is 0.1% below its
+settled value 20 us later, at 0.1913 mS. The enable lines and the pair's source run past
+both coupled gates of a unit alike, so the kick they give the gates is common mode. At tt
+the schematic's step is 4.3% to 4.5% above 0.2 mS, settled and at 20 us alike, which is
+the schematic's offset above.

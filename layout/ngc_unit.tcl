@@ -31,6 +31,21 @@ namespace eval ngc {
 # tailg, loadg, enb, en, gp, gn), each ending short of both edges: units of one group are
 # joined there by the array, so that their devices are parallel.
 
+# where two band tracks trade places at x: the net on ya left of x goes to yb on met2 at
+# x, the net on yb left of x comes to ya on li 0.45 um either side of x, under the other's
+# met1
+proc ngc::swap {x ya yb} {
+    via1 $x $ya h
+    vwire m2 $x $ya $yb $::draw::track_w
+    via1 $x $yb h
+    set xb [- $x 0.45]
+    set xa [+ $x 0.45]
+    mcon $xb $yb
+    vwire li $xb $yb $ya 0.17
+    hwire li [- $xb 0.085] $xa $ya 0.17
+    mcon $xa $ya
+}
+
 proc ngc::build {P {mode unit}} {
     if {$mode ni {unit dummy}} {error "ngc::build: mode $mode is neither unit nor dummy"}
     set unit [expr {$mode eq "unit"}]
@@ -176,10 +191,30 @@ proc ngc::build {P {mode unit}} {
     foreach net $group_nets {
         set y [expr {-0.14 - $rail_w / 2.0 - $k * $rail_pitch}]
         dict set gb $net $y
-        if {$unit} {hwire m1 [+ $x0 0.1] [- $x1 0.1] $y $rail_w}
+        if {$unit && $net ni {gp gn}} {hwire m1 [+ $x0 0.1] [- $x1 0.1] $y $rail_w}
         incr k
     }
     set ybot [q [- $y [/ $rail_w 2.0] 0.07]]
+    # gp and gn trade the band's two outer tracks between xswap0 and xswap1, half the
+    # band's length, so that each gate runs beside the vss rail and src for half its length
+    # and beside en for the other half; they keep their own tracks at both edges
+    set xswap1 0.0
+    set xswap0 [q [- $xswap1 [/ [- $x1 $x0 0.2] 2.0]]]
+    if {$unit} {
+        set ytop [dict get $gb gp]
+        set ylow [dict get $gb gn]
+        # each swap leaves a 0.14 um gap in each track, as swap draws it; the net on the
+        # lowest track takes met2 there, so that gn climbs on met2 at xswap0 and gp at xswap1
+        foreach y [list $ylow $ytop] d {0.165 -0.305} {
+            set xa [+ $x0 0.1]
+            foreach x [list $xswap0 $xswap1] {
+                hwire m1 $xa [+ $x $d] $y $rail_w
+                set xa [+ $x $d 0.14]
+            }
+            hwire m1 $xa [- $x1 0.1] $y $rail_w
+        }
+        foreach x [list $xswap0 $xswap1] {swap $x $ylow $ytop}
+    }
 
     # tail: diffusions vss src vss ..., vss at the ends
     set dn {}
@@ -188,7 +223,9 @@ proc ngc::build {P {mode unit}} {
     for {set i 0} {$i < $tail_m} {incr i} {lappend gn tailg}
     set T [mos_row nfet $tail_w $tail_l $dn $gn 0 $yT]
     set tT [row_tracks T {vss src} [dict create src [list [- $xsrc] $xsrc]]]
-    set rT [row_gates T bottom {tailg} [dict create tailg [list $xt]]]
+    # the gate rail runs from xt on the left to past gn's link on the right, so that the
+    # links of gp and gn both cross it
+    set rT [row_gates T bottom {tailg} [dict create tailg [list $xt 3.4]]]
     foreach x [xs_of $T vss stripes] {
         vwire m2 $x [/ $supply_w 2.0] [dict get $tT vss] $track_w
         via1 $x [/ $supply_w 2.0]
@@ -232,10 +269,21 @@ proc ngc::build {P {mode unit}} {
         vwire m2 $x [dict get $tT src] [dict get $tP src] 0.4
     }
     if {$unit} {
-        # gp, gn and src down to the group band, outside the tail's tracks
-        foreach net {gp gn src} x [list -2.8 2.8 $xsrc] from [list [dict get $rP gp] [dict get $rP gn] [dict get $tT src]] {
-            vwire m2 $x [dict get $gb $net] $from $track_w
-            via1 $x [dict get $gb $net] h
+        # gp, gn and src down to the group band, outside the tail's tracks; gp and gn both
+        # to its lowest track, which each holds where its link lands. src leaves the tail's
+        # track just right of its vss track, as far from gn's link as it can.
+        set xsb [q [+ [max {*}[xs_of $T vss stripes]] 0.75]]
+        if {$xsb > 2.8 - 0.6} {error "the src link at $xsb um crowds gn's link"}
+        foreach x [list -2.8 2.8 $xsb] to [list $ylow $ylow [dict get $gb src]] \
+            from [list [dict get $rP gp] [dict get $rP gn] [dict get $tT src]] {
+            vwire m2 $x $to $from $track_w
+            via1 $x $to h
+        }
+        # vss shields outside both gate links: gp's would otherwise face the enable row's
+        # links on the left, which gn's has no match for
+        foreach x {-3.5 3.5} {
+            vwire m2 $x [- [dict get $gb tailg] 0.3] [- [dict get $tP src] 0.5] $track_w
+            via1 $x [/ $supply_w 2.0]
         }
         foreach net {gp gn} x {-2.8 2.8} {via1 $x [dict get $rP $net] h}
     } else {
@@ -506,6 +554,17 @@ proc ngc::build {P {mode unit}} {
     vwire m2 $xb [dict get $gb enb] [dict get $rE enb] $track_w
     via1 $xb [dict get $gb enb] h
 
+    # the links that reach the band keep clear of the swaps' met2, and each gate's link
+    # lands where its net holds the lowest track
+    foreach x [list -2.8 2.8 $xsb $xt $xl $xen $xb] {
+        foreach xs [list $xswap0 $xswap1] {
+            if {abs($x - $xs) < 0.5} {error "a band link at $x um meets the swap at $xs um"}
+        }
+    }
+    if {-2.8 < $xswap0 || -2.8 > $xswap1 || 2.8 < $xswap1} {
+        error "the gate links at -2.8 and 2.8 um miss their nets' swapped tracks"
+    }
+
     # ports, on metal in this cell
     foreach {net layer x y} [list \
         vss m1 [+ $x0 0.3] [/ $supply_w 2.0] \
@@ -523,7 +582,7 @@ proc ngc::build {P {mode unit}} {
     # the coupled gates are named too, not as ports, so that the wiring estimate can
     # find them
     foreach net {gp gn} {
-        box values [um 0] [um [dict get $gb $net]] [um 0] [um [dict get $gb $net]]
+        box values [um [+ $x0 0.3]] [um [dict get $gb $net]] [um [+ $x0 0.3]] [um [dict get $gb $net]]
         label $net c m1
     }
 

@@ -6,283 +6,271 @@ The array bench at every corner of the limits file, run on vm on the xschem netl
 ```
 step (mS): least-squares slope of the conductance against code, no intercept; the schematic held against step_devices, which has no wiring on the gates
 corner    predicted    devices  schematic  ratio  extracted  ratio
-tt              0.2     0.2092     0.2072  1.010     0.1973  1.014
-ss_cold         0.2     0.2083     0.2048  1.017     0.1983  1.009
-ss_hot          0.2     0.2083     0.2054  1.014     0.1977  1.012
-ff_cold         0.2     0.2103     0.2107  0.998      0.197  1.015
-sf              0.2     0.2092     0.2072  1.010     0.1795  1.114
-fs              0.2     0.2092     0.2073  1.009     0.1974  1.013
+tt              0.2     0.2106     0.2086  1.010     0.1973  1.014
+ss_cold         0.2     0.2095      0.206  1.017     0.1983  1.009
+ss_hot          0.2     0.2095     0.2066  1.014     0.1977  1.012
+ff_cold         0.2     0.2118     0.2122  0.998      0.197  1.015
+sf              0.2     0.2106     0.2086  1.010     0.1973  1.014
+fs              0.2     0.2106     0.2086  1.009     0.1974  1.013
 
 deviation (uS): the largest g - M*step over the codes, at the code given; /unit is the deviation over the predicted step
 corner    predicted  schematic code  /unit  extracted code  /unit
-tt                0   -0.05369    1 -0.000      9.304   31  0.047
-ss_cold           0    -0.1673   31 -0.001      8.223   31  0.041
-ss_hot            0     -1.018    0 -0.005      8.149   31  0.041
-ff_cold           0   -0.03428   31 -0.000       10.4   31  0.052
-sf                0    -0.1549   31 -0.001       -527   31 -2.635
-fs                0    -0.5489    0 -0.003      9.218   31  0.046
+tt                0   -0.05422    1 -0.000      9.259   31  0.046
+ss_cold           0    -0.1682   31 -0.001      8.188   31  0.041
+ss_hot            0     -1.027    0 -0.005      8.112   31  0.041
+ff_cold           0   -0.03457   31 -0.000      10.34   31  0.052
+sf                0    -0.1562   31 -0.001      9.125   31  0.046
+fs                0    -0.5495    0 -0.003      9.173   31  0.046
 
 DC current into vgndp (nA): /unit is the current over half a unit's tail current
 corner   code  predicted  schematic  /unit  extracted  /unit
 tt          0          0     -1.896 -0.000     -1.896 -0.000
-tt          1          0     -7.437 -0.001      1.138  0.000
-tt          2          0     -12.85 -0.001      4.304  0.000
-tt          4          0     -23.66 -0.002      10.64  0.001
-tt          8          0      -45.3 -0.004       23.3  0.002
-tt         16          0     -88.57 -0.008      48.63  0.005
-tt         31          0     -170.2 -0.016      95.59  0.009
-tt         32          0     -175.1 -0.017      99.28  0.009
-tt         35          0     -191.6 -0.018      108.5  0.010
-tt         63          0     -343.4 -0.033      196.8  0.019
-ss_cold     0          0    0.08475  0.000    0.08521  0.000
-ss_cold     1          0     -10.22 -0.001       29.6  0.003
-ss_cold     2          0     -16.85 -0.002      62.72  0.007
-ss_cold     4          0     -30.12 -0.003        129  0.015
-ss_cold     8          0     -56.66 -0.006      261.5  0.030
-ss_cold    16          0     -109.7 -0.013      526.5  0.060
-ss_cold    31          0     -223.9 -0.026       1009  0.115
-ss_cold    32          0     -215.9 -0.025       1056  0.120
-ss_cold    35          0     -243.2 -0.028       1149  0.131
-ss_cold    63          0       -440 -0.050       2065  0.236
+tt          1          0     -7.567 -0.001      1.116  0.000
+tt          2          0      -13.1 -0.001      4.263  0.000
+tt          4          0     -24.18 -0.002      10.55  0.001
+tt          8          0     -46.33 -0.004      23.14  0.002
+tt         16          0     -90.63 -0.009      48.31  0.005
+tt         31          0     -174.2 -0.016      94.96  0.009
+tt         32          0     -179.2 -0.017      98.65  0.009
+tt         35          0     -196.1 -0.018      107.8  0.010
+tt         63          0     -351.6 -0.033      195.5  0.018
+ss_cold     0          0    0.08478  0.000    0.08524  0.000
+ss_cold     1          0     -10.32 -0.001      29.71  0.003
+ss_cold     2          0     -17.03 -0.002      62.97  0.007
+ss_cold     4          0     -30.46 -0.003      129.5  0.015
+ss_cold     8          0     -57.32 -0.006      262.6  0.030
+ss_cold    16          0       -111 -0.013      528.7  0.060
+ss_cold    31          0     -226.5 -0.026       1013  0.115
+ss_cold    32          0     -218.5 -0.025       1061  0.120
+ss_cold    35          0       -246 -0.028       1153  0.131
+ss_cold    63          0     -445.1 -0.050       2074  0.235
 ss_hot      0          0     -9.714 -0.001     -9.701 -0.001
-ss_hot      1          0     -11.18 -0.001      37.52  0.003
-ss_hot      2          0     -12.55 -0.001      84.82  0.007
-ss_hot      4          0     -15.29 -0.001      179.4  0.015
-ss_hot      8          0     -20.78 -0.002      368.6  0.030
-ss_hot     16          0     -31.75 -0.003      747.1  0.062
-ss_hot     31          0     -52.69 -0.004       1456  0.120
-ss_hot     32          0     -53.69 -0.004       1504  0.124
-ss_hot     35          0     -57.99 -0.005       1646  0.136
-ss_hot     63          0     -96.68 -0.008       2970  0.245
-ff_cold     0          0    0.01996  0.000    0.01864  0.000
-ff_cold     1          0     -8.804 -0.001     -32.57 -0.004
-ff_cold     2          0      -16.9 -0.002     -64.43 -0.007
-ff_cold     4          0     -33.09 -0.004     -128.1 -0.014
-ff_cold     8          0     -65.46 -0.007     -255.6 -0.028
-ff_cold    16          0     -130.2 -0.015     -510.4 -0.057
-ff_cold    31          0     -254.6 -0.028     -991.1 -0.110
-ff_cold    32          0     -259.7 -0.029      -1020 -0.114
-ff_cold    35          0     -285.5 -0.032      -1117 -0.125
-ff_cold    63          0     -514.3 -0.057      -2011 -0.224
+ss_hot      1          0     -11.35 -0.001      37.78  0.003
+ss_hot      2          0     -12.89 -0.001      85.34  0.007
+ss_hot      4          0     -15.98 -0.001      180.5  0.015
+ss_hot      8          0     -22.15 -0.002      370.7  0.030
+ss_hot     16          0     -34.48 -0.003      751.3  0.062
+ss_hot     31          0     -57.99 -0.005       1464  0.120
+ss_hot     32          0     -59.16 -0.005       1512  0.124
+ss_hot     35          0     -63.98 -0.005       1655  0.136
+ss_hot     63          0     -107.4 -0.009       2986  0.245
+ff_cold     0          0    0.02003  0.000    0.01871  0.000
+ff_cold     1          0      -8.94 -0.001     -32.76 -0.004
+ff_cold     2          0     -17.16 -0.002     -64.78 -0.007
+ff_cold     4          0     -33.61 -0.004     -128.8 -0.014
+ff_cold     8          0     -66.49 -0.007     -256.9 -0.028
+ff_cold    16          0     -132.3 -0.015     -513.1 -0.057
+ff_cold    31          0     -258.6 -0.029     -996.5 -0.110
+ff_cold    32          0     -263.8 -0.029      -1025 -0.113
+ff_cold    35          0       -290 -0.032      -1123 -0.124
+ff_cold    63          0     -522.4 -0.058      -2022 -0.224
 sf          0          0     0.4209  0.000     0.4208  0.000
-sf          1          0      -10.8 -0.001     -3.448 -0.000
-sf          2          0     -18.47 -0.002      -3.75 -0.000
-sf          4          0     -33.82 -0.003     -4.406 -0.000
-sf          8          0     -64.54 -0.006     -5.658 -0.001
-sf         16          0       -126 -0.012      -5284 -0.501
-sf         31          0     -255.3 -0.024 -5.943e+04 -5.636
-sf         32          0     -248.9 -0.024      -4265 -0.404
-sf         35          0       -279 -0.026 -3.303e+04 -3.132
-sf         63          0     -504.6 -0.048  -6.37e+04 -6.041
+sf          1          0     -10.93 -0.001     -3.488 -0.000
+sf          2          0      -18.7 -0.002     -3.798 -0.000
+sf          4          0     -34.26 -0.003     -4.428 -0.000
+sf          8          0     -65.37 -0.006     -5.708 -0.001
+sf         16          0     -127.6 -0.012     -8.271 -0.001
+sf         31          0     -258.5 -0.024     -27.39 -0.003
+sf         32          0     -252.1 -0.024     -13.46 -0.001
+sf         35          0     -282.5 -0.027     -21.67 -0.002
+sf         63          0       -511 -0.048     -41.35 -0.004
 fs          0          0       -112 -0.011     -111.9 -0.011
-fs          1          0     -6.923 -0.001     0.6044  0.000
-fs          2          0      98.13  0.009      113.1  0.011
-fs          4          0      308.2  0.029        338  0.032
-fs          8          0      728.5  0.069        788  0.075
-fs         16          0       1569  0.149       1688  0.160
-fs         31          0       3145  0.298       3375  0.320
-fs         32          0       3250  0.308       3487  0.331
-fs         35          0       3565  0.338       3825  0.363
-fs         63          0       6506  0.617       6974  0.662
+fs          1          0     -6.037 -0.001      1.604  0.000
+fs          2          0      99.91  0.009      115.1  0.011
+fs          4          0      311.8  0.029        342  0.032
+fs          8          0      735.6  0.069        796  0.075
+fs         16          0       1583  0.149       1704  0.160
+fs         31          0       3172  0.299       3406  0.321
+fs         32          0       3278  0.309       3519  0.331
+fs         35          0       3596  0.339       3860  0.364
+fs         63          0       6562  0.618       7037  0.663
 
 DC current into vgndn (nA): /unit is the current over half a unit's tail current
 corner   code  predicted  schematic  /unit  extracted  /unit
 tt          0          0     -1.896 -0.000     -1.896 -0.000
-tt          1          0     -7.437 -0.001      1.138  0.000
-tt          2          0     -12.85 -0.001      4.304  0.000
-tt          4          0     -23.66 -0.002      10.64  0.001
-tt          8          0      -45.3 -0.004       23.3  0.002
-tt         16          0     -88.57 -0.008      48.63  0.005
-tt         31          0     -170.2 -0.016      95.59  0.009
-tt         32          0     -175.1 -0.017      99.29  0.009
-tt         35          0     -191.6 -0.018      108.5  0.010
-tt         63          0     -343.4 -0.033      196.8  0.019
-ss_cold     0          0    0.08475  0.000     0.0852  0.000
-ss_cold     1          0     -10.22 -0.001       29.6  0.003
-ss_cold     2          0     -16.85 -0.002      62.72  0.007
-ss_cold     4          0     -30.12 -0.003        129  0.015
-ss_cold     8          0     -56.66 -0.006      261.5  0.030
-ss_cold    16          0     -109.7 -0.013      526.5  0.060
-ss_cold    31          0     -223.9 -0.026       1009  0.115
-ss_cold    32          0     -215.9 -0.025       1056  0.120
-ss_cold    35          0     -243.2 -0.028       1149  0.131
-ss_cold    63          0       -440 -0.050       2065  0.236
+tt          1          0     -7.567 -0.001      1.116  0.000
+tt          2          0      -13.1 -0.001      4.262  0.000
+tt          4          0     -24.18 -0.002      10.55  0.001
+tt          8          0     -46.33 -0.004      23.14  0.002
+tt         16          0     -90.63 -0.009      48.31  0.005
+tt         31          0     -174.2 -0.016      94.97  0.009
+tt         32          0     -179.2 -0.017      98.64  0.009
+tt         35          0     -196.1 -0.018      107.8  0.010
+tt         63          0     -351.6 -0.033      195.5  0.018
+ss_cold     0          0    0.08478  0.000    0.08524  0.000
+ss_cold     1          0     -10.32 -0.001      29.71  0.003
+ss_cold     2          0     -17.03 -0.002      62.97  0.007
+ss_cold     4          0     -30.46 -0.003      129.5  0.015
+ss_cold     8          0     -57.32 -0.006      262.6  0.030
+ss_cold    16          0       -111 -0.013      528.7  0.060
+ss_cold    31          0     -226.5 -0.026       1013  0.115
+ss_cold    32          0     -218.5 -0.025       1061  0.120
+ss_cold    35          0       -246 -0.028       1153  0.131
+ss_cold    63          0     -445.1 -0.050       2074  0.235
 ss_hot      0          0     -9.714 -0.001     -9.701 -0.001
-ss_hot      1          0     -11.18 -0.001      37.52  0.003
-ss_hot      2          0     -12.55 -0.001      84.82  0.007
-ss_hot      4          0     -15.29 -0.001      179.4  0.015
-ss_hot      8          0     -20.78 -0.002      368.6  0.030
-ss_hot     16          0     -31.75 -0.003      747.1  0.062
-ss_hot     31          0     -52.69 -0.004       1456  0.120
-ss_hot     32          0     -53.69 -0.004       1504  0.124
-ss_hot     35          0     -57.99 -0.005       1646  0.136
-ss_hot     63          0     -96.68 -0.008       2970  0.245
-ff_cold     0          0    0.01996  0.000    0.01864  0.000
-ff_cold     1          0     -8.804 -0.001     -32.58 -0.004
-ff_cold     2          0      -16.9 -0.002     -64.42 -0.007
-ff_cold     4          0     -33.08 -0.004     -128.1 -0.014
-ff_cold     8          0     -65.46 -0.007     -255.5 -0.028
-ff_cold    16          0     -130.2 -0.015     -510.4 -0.057
-ff_cold    31          0     -254.5 -0.028     -991.1 -0.110
-ff_cold    32          0     -259.7 -0.029      -1020 -0.114
-ff_cold    35          0     -285.5 -0.032      -1117 -0.125
-ff_cold    63          0     -514.2 -0.057      -2011 -0.224
+ss_hot      1          0     -11.35 -0.001      37.78  0.003
+ss_hot      2          0     -12.89 -0.001      85.34  0.007
+ss_hot      4          0     -15.98 -0.001      180.5  0.015
+ss_hot      8          0     -22.15 -0.002      370.7  0.030
+ss_hot     16          0     -34.48 -0.003      751.3  0.062
+ss_hot     31          0     -57.99 -0.005       1464  0.120
+ss_hot     32          0     -59.16 -0.005       1512  0.124
+ss_hot     35          0     -63.98 -0.005       1655  0.136
+ss_hot     63          0     -107.4 -0.009       2986  0.245
+ff_cold     0          0    0.02003  0.000    0.01871  0.000
+ff_cold     1          0      -8.94 -0.001     -32.75 -0.004
+ff_cold     2          0     -17.16 -0.002     -64.78 -0.007
+ff_cold     4          0     -33.61 -0.004     -128.8 -0.014
+ff_cold     8          0     -66.51 -0.007     -256.9 -0.028
+ff_cold    16          0     -132.3 -0.015     -513.1 -0.057
+ff_cold    31          0     -258.5 -0.029     -996.4 -0.110
+ff_cold    32          0     -263.9 -0.029      -1026 -0.113
+ff_cold    35          0       -290 -0.032      -1123 -0.124
+ff_cold    63          0     -522.5 -0.058      -2022 -0.224
 sf          0          0     0.4209  0.000     0.4208  0.000
-sf          1          0      -10.8 -0.001      -3.44 -0.000
-sf          2          0     -18.47 -0.002      -3.76 -0.000
-sf          4          0     -33.82 -0.003     -4.368 -0.000
-sf          8          0     -64.54 -0.006      -5.66 -0.001
-sf         16          0       -126 -0.012      -5284 -0.501
-sf         31          0     -255.3 -0.024 -5.943e+04 -5.636
-sf         32          0     -248.9 -0.024      -4266 -0.405
-sf         35          0       -279 -0.026 -3.303e+04 -3.132
-sf         63          0     -504.6 -0.048  -6.37e+04 -6.041
+sf          1          0     -10.93 -0.001     -3.484 -0.000
+sf          2          0      -18.7 -0.002     -3.798 -0.000
+sf          4          0     -34.26 -0.003      -4.45 -0.000
+sf          8          0     -65.37 -0.006     -5.743 -0.001
+sf         16          0     -127.6 -0.012     -8.345 -0.001
+sf         31          0     -258.5 -0.024     -27.49 -0.003
+sf         32          0     -252.1 -0.024     -13.47 -0.001
+sf         35          0     -282.5 -0.027     -21.51 -0.002
+sf         63          0       -511 -0.048      -41.3 -0.004
 fs          0          0       -112 -0.011     -111.9 -0.011
-fs          1          0     -6.923 -0.001     0.6044  0.000
-fs          2          0      98.13  0.009      113.1  0.011
-fs          4          0      308.2  0.029        338  0.032
-fs          8          0      728.5  0.069        788  0.075
-fs         16          0       1569  0.149       1688  0.160
-fs         31          0       3145  0.298       3375  0.320
-fs         32          0       3250  0.308       3487  0.331
-fs         35          0       3565  0.338       3825  0.363
-fs         63          0       6506  0.617       6974  0.662
+fs          1          0     -6.037 -0.001      1.604  0.000
+fs          2          0      99.91  0.009      115.1  0.011
+fs          4          0      311.8  0.029        342  0.032
+fs          8          0      735.6  0.069        796  0.075
+fs         16          0       1583  0.149       1704  0.160
+fs         31          0       3172  0.299       3406  0.321
+fs         32          0       3278  0.309       3519  0.331
+fs         35          0       3596  0.339       3860  0.364
+fs         63          0       6562  0.618       7037  0.663
 
 capacitance on each VGND (fF): the schematic held against the devices, the extracted netlist against devices, wiring and the wiring's coupling to the opposite VGND once more, since that moves in antiphase
 corner   net   code   devices  schematic  ratio   wiring opposite  predicted  extracted  ratio
-tt       vgndp    0    1936.5       2204  0.878   4086.5    267.2     6286.0       6576  0.956
-tt       vgndp   63    2308.3       2480  0.931   4086.5    267.2     6629.1       6476  1.024
-tt       vgndn    0    1936.5       2204  0.878   4164.7    267.2     6358.2       6638  0.958
-tt       vgndn   63    2308.3       2480  0.931   4164.7    267.2     6701.3       7243  0.925
-ss_cold  vgndp    0    1946.8       2043  0.953   4086.5    267.2     6311.7       6440  0.980
-ss_cold  vgndp   63    2405.4       2620  0.918   4086.5    267.2     6736.4       4842  1.391
-ss_cold  vgndn    0    1946.8       2043  0.953   4164.7    267.2     6383.8       6509  0.981
-ss_cold  vgndn   63    2405.4       2620  0.918   4164.7    267.2     6808.6       9176  0.742
-ss_hot   vgndp    0    2060.7       2624  0.785   4086.5    267.2     6420.5       7016  0.915
-ss_hot   vgndp   63    2247.0       2486  0.904   4086.5    267.2     6600.6       6377  1.035
-ss_hot   vgndn    0    2060.7       2624  0.785   4164.7    267.2     6492.6       7071  0.918
-ss_hot   vgndn   63    2247.0       2486  0.904   4164.7    267.2     6672.8       7382  0.904
-ff_cold  vgndp    0    1828.3       1879  0.973   4086.5    267.2     6164.4       6254  0.986
-ff_cold  vgndp   63    2265.5       2468  0.918   4086.5    267.2     6561.4       6622  0.991
-ff_cold  vgndn    0    1828.3       1879  0.973   4164.7    267.2     6236.6       6317  0.987
-ff_cold  vgndn   63    2265.5       2468  0.918   4164.7    267.2     6633.7       7033  0.943
-sf       vgndp    0    1913.5       2146  0.892   4086.5    267.2     6262.9       6508  0.962
-sf       vgndp   63    2322.8       2530  0.918   4086.5    267.2     6638.5       6729  0.987
-sf       vgndn    0    1913.5       2146  0.892   4164.7    267.2     6335.0       6565  0.965
-sf       vgndn   63    2322.8       2530  0.918   4164.7    267.2     6710.7       7012  0.957
-fs       vgndp    0    1951.5       2243  0.870   4086.5    267.2     6301.2       6626  0.951
-fs       vgndp   63      38.3      -6354 -0.006   4086.5    267.2     4638.3     -999.9 -4.639
-fs       vgndn    0    1951.5       2243  0.870   4164.7    267.2     6373.3       6692  0.952
-fs       vgndn   63      38.3      -6354 -0.006   4164.7    267.2     4710.6     -545.4 -8.637
+tt       vgndp    0    1936.6       2206  0.878   4100.6    267.2     6420.2       6720  0.955
+tt       vgndp   63    2308.4       2480  0.931   4100.6    267.2     6759.1       6593  1.025
+tt       vgndn    0    1936.6       2206  0.878   4178.3    267.2     6493.4       6774  0.959
+tt       vgndn   63    2308.4       2480  0.931   4178.3    267.2     6832.4       7379  0.926
+ss_cold  vgndp    0    1946.8       2044  0.953   4100.6    267.2     6448.6       6590  0.979
+ss_cold  vgndp   63    2405.7       2621  0.918   4100.6    267.2     6868.9       5223  1.315
+ss_cold  vgndn    0    1946.8       2044  0.953   4178.3    267.2     6521.7       6644  0.982
+ss_cold  vgndn   63    2405.7       2621  0.918   4178.3    267.2     6942.2       9043  0.768
+ss_hot   vgndp    0    2060.9       2625  0.785   4100.6    267.2     6556.8       7157  0.916
+ss_hot   vgndp   63    2246.3       2486  0.904   4100.6    267.2     6734.1       6511  1.034
+ss_hot   vgndn    0    2060.9       2625  0.785   4178.3    267.2     6630.0       7211  0.919
+ss_hot   vgndn   63    2246.3       2486  0.904   4178.3    267.2     6807.4       7509  0.907
+ff_cold  vgndp    0    1828.3       1879  0.973   4100.6    267.2     6295.9       6395  0.985
+ff_cold  vgndp   63    2265.8       2468  0.918   4100.6    267.2     6687.8       6716  0.996
+ff_cold  vgndn    0    1828.3       1879  0.973   4178.3    267.2     6369.2       6450  0.988
+ff_cold  vgndn   63    2265.8       2468  0.918   4178.3    267.2     6761.2       7186  0.941
+sf       vgndp    0    1913.6       2147  0.891   4100.6    267.2     6397.0       6649  0.962
+sf       vgndp   63    2323.1       2530  0.918   4100.6    267.2     6768.3       6829  0.991
+sf       vgndn    0    1913.6       2147  0.891   4178.3    267.2     6470.2       6704  0.965
+sf       vgndn   63    2323.1       2530  0.918   4178.3    267.2     6841.6       7196  0.951
+fs       vgndp    0    1951.6       2244  0.870   4100.6    267.2     6435.4       6771  0.950
+fs       vgndp   63      23.5      -6414 -0.004   4100.6    267.2     4777.8     -858.4 -5.566
+fs       vgndn    0    1951.6       2244  0.870   4178.3    267.2     6508.6       6826  0.954
+fs       vgndn   63      23.5      -6414 -0.004   4178.3    267.2     4851.1     -348.3 -13.928
 
 supply current at code 63 (mA), the array's own vdd
 corner    predicted  schematic  ratio  extracted  ratio
-tt            1.328      1.326  1.002      1.328  1.000
-ss_cold       1.105      1.103  1.002      1.103  1.002
-ss_hot        1.526      1.523  1.002      1.524  1.001
-ff_cold        1.13      1.129  1.001      1.132  0.999
-sf            1.329      1.327  1.002      1.329  1.000
-fs            1.328      1.324  1.003      1.326  1.001
+tt            1.337      1.335  1.002      1.337  1.000
+ss_cold       1.112       1.11  1.002       1.11  1.002
+ss_hot        1.535      1.533  1.002      1.534  1.001
+ff_cold       1.139      1.138  1.001      1.141  0.999
+sf            1.338      1.336  1.002      1.338  1.000
+fs            1.338      1.334  1.003      1.336  1.002
 
 misses (outside 5% of the prediction, or of one unit's share where the prediction is zero):
-  step at sf: predicted/extracted = 1.114, outside 1 +- 0.05
-  deviation at ff_cold: extracted 1.04e-05 is beyond 0.05 of 0.0002, for a prediction of zero
-  deviation at sf: extracted -0.000527 is beyond 0.05 of 0.0002, for a prediction of zero
-  idc_vgndp_code_16 at ss_cold: extracted 5.265e-07 is beyond 0.05 of 8.768e-06, for a prediction of zero
-  idc_vgndp_code_31 at ss_cold: extracted 1.009e-06 is beyond 0.05 of 8.768e-06, for a prediction of zero
-  idc_vgndp_code_32 at ss_cold: extracted 1.056e-06 is beyond 0.05 of 8.768e-06, for a prediction of zero
-  idc_vgndp_code_35 at ss_cold: extracted 1.149e-06 is beyond 0.05 of 8.768e-06, for a prediction of zero
-  idc_vgndp_code_63 at ss_cold: schematic -4.4e-07 is beyond 0.05 of 8.768e-06, for a prediction of zero
-  idc_vgndp_code_63 at ss_cold: extracted 2.065e-06 is beyond 0.05 of 8.768e-06, for a prediction of zero
-  idc_vgndp_code_16 at ss_hot: extracted 7.471e-07 is beyond 0.05 of 1.211e-05, for a prediction of zero
-  idc_vgndp_code_31 at ss_hot: extracted 1.456e-06 is beyond 0.05 of 1.211e-05, for a prediction of zero
-  idc_vgndp_code_32 at ss_hot: extracted 1.504e-06 is beyond 0.05 of 1.211e-05, for a prediction of zero
-  idc_vgndp_code_35 at ss_hot: extracted 1.646e-06 is beyond 0.05 of 1.211e-05, for a prediction of zero
-  idc_vgndp_code_63 at ss_hot: extracted 2.97e-06 is beyond 0.05 of 1.211e-05, for a prediction of zero
-  idc_vgndp_code_16 at ff_cold: extracted -5.104e-07 is beyond 0.05 of 8.97e-06, for a prediction of zero
-  idc_vgndp_code_31 at ff_cold: extracted -9.911e-07 is beyond 0.05 of 8.97e-06, for a prediction of zero
-  idc_vgndp_code_32 at ff_cold: extracted -1.02e-06 is beyond 0.05 of 8.97e-06, for a prediction of zero
-  idc_vgndp_code_35 at ff_cold: extracted -1.117e-06 is beyond 0.05 of 8.97e-06, for a prediction of zero
-  idc_vgndp_code_63 at ff_cold: schematic -5.143e-07 is beyond 0.05 of 8.97e-06, for a prediction of zero
-  idc_vgndp_code_63 at ff_cold: extracted -2.011e-06 is beyond 0.05 of 8.97e-06, for a prediction of zero
-  idc_vgndp_code_16 at sf: extracted -5.284e-06 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndp_code_31 at sf: extracted -5.943e-05 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndp_code_32 at sf: extracted -4.265e-06 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndp_code_35 at sf: extracted -3.303e-05 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndp_code_63 at sf: extracted -6.37e-05 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndp_code_8 at fs: schematic 7.285e-07 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndp_code_8 at fs: extracted 7.88e-07 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndp_code_16 at fs: schematic 1.569e-06 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndp_code_16 at fs: extracted 1.688e-06 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndp_code_31 at fs: schematic 3.145e-06 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndp_code_31 at fs: extracted 3.375e-06 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndp_code_32 at fs: schematic 3.25e-06 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndp_code_32 at fs: extracted 3.487e-06 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndp_code_35 at fs: schematic 3.565e-06 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndp_code_35 at fs: extracted 3.825e-06 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndp_code_63 at fs: schematic 6.506e-06 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndp_code_63 at fs: extracted 6.974e-06 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndn_code_16 at ss_cold: extracted 5.265e-07 is beyond 0.05 of 8.768e-06, for a prediction of zero
-  idc_vgndn_code_31 at ss_cold: extracted 1.009e-06 is beyond 0.05 of 8.768e-06, for a prediction of zero
-  idc_vgndn_code_32 at ss_cold: extracted 1.056e-06 is beyond 0.05 of 8.768e-06, for a prediction of zero
-  idc_vgndn_code_35 at ss_cold: extracted 1.149e-06 is beyond 0.05 of 8.768e-06, for a prediction of zero
-  idc_vgndn_code_63 at ss_cold: schematic -4.4e-07 is beyond 0.05 of 8.768e-06, for a prediction of zero
-  idc_vgndn_code_63 at ss_cold: extracted 2.065e-06 is beyond 0.05 of 8.768e-06, for a prediction of zero
-  idc_vgndn_code_16 at ss_hot: extracted 7.471e-07 is beyond 0.05 of 1.211e-05, for a prediction of zero
-  idc_vgndn_code_31 at ss_hot: extracted 1.456e-06 is beyond 0.05 of 1.211e-05, for a prediction of zero
-  idc_vgndn_code_32 at ss_hot: extracted 1.504e-06 is beyond 0.05 of 1.211e-05, for a prediction of zero
-  idc_vgndn_code_35 at ss_hot: extracted 1.646e-06 is beyond 0.05 of 1.211e-05, for a prediction of zero
-  idc_vgndn_code_63 at ss_hot: extracted 2.97e-06 is beyond 0.05 of 1.211e-05, for a prediction of zero
-  idc_vgndn_code_16 at ff_cold: extracted -5.104e-07 is beyond 0.05 of 8.97e-06, for a prediction of zero
-  idc_vgndn_code_31 at ff_cold: extracted -9.911e-07 is beyond 0.05 of 8.97e-06, for a prediction of zero
-  idc_vgndn_code_32 at ff_cold: extracted -1.02e-06 is beyond 0.05 of 8.97e-06, for a prediction of zero
-  idc_vgndn_code_35 at ff_cold: extracted -1.117e-06 is beyond 0.05 of 8.97e-06, for a prediction of zero
-  idc_vgndn_code_63 at ff_cold: schematic -5.142e-07 is beyond 0.05 of 8.97e-06, for a prediction of zero
-  idc_vgndn_code_63 at ff_cold: extracted -2.011e-06 is beyond 0.05 of 8.97e-06, for a prediction of zero
-  idc_vgndn_code_16 at sf: extracted -5.284e-06 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndn_code_31 at sf: extracted -5.943e-05 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndn_code_32 at sf: extracted -4.266e-06 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndn_code_35 at sf: extracted -3.303e-05 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndn_code_63 at sf: extracted -6.37e-05 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndn_code_8 at fs: schematic 7.285e-07 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndn_code_8 at fs: extracted 7.88e-07 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndn_code_16 at fs: schematic 1.569e-06 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndn_code_16 at fs: extracted 1.688e-06 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndn_code_31 at fs: schematic 3.145e-06 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndn_code_31 at fs: extracted 3.375e-06 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndn_code_32 at fs: schematic 3.25e-06 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndn_code_32 at fs: extracted 3.487e-06 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndn_code_35 at fs: schematic 3.565e-06 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndn_code_35 at fs: extracted 3.825e-06 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndn_code_63 at fs: schematic 6.506e-06 is beyond 0.05 of 1.054e-05, for a prediction of zero
-  idc_vgndn_code_63 at fs: extracted 6.974e-06 is beyond 0.05 of 1.054e-05, for a prediction of zero
+  deviation at ff_cold: extracted 1.034e-05 is beyond 0.05 of 0.0002, for a prediction of zero
+  idc_vgndp_code_16 at ss_cold: extracted 5.287e-07 is beyond 0.05 of 8.825e-06, for a prediction of zero
+  idc_vgndp_code_31 at ss_cold: extracted 1.013e-06 is beyond 0.05 of 8.825e-06, for a prediction of zero
+  idc_vgndp_code_32 at ss_cold: extracted 1.061e-06 is beyond 0.05 of 8.825e-06, for a prediction of zero
+  idc_vgndp_code_35 at ss_cold: extracted 1.153e-06 is beyond 0.05 of 8.825e-06, for a prediction of zero
+  idc_vgndp_code_63 at ss_cold: schematic -4.451e-07 is beyond 0.05 of 8.825e-06, for a prediction of zero
+  idc_vgndp_code_63 at ss_cold: extracted 2.074e-06 is beyond 0.05 of 8.825e-06, for a prediction of zero
+  idc_vgndp_code_16 at ss_hot: extracted 7.513e-07 is beyond 0.05 of 1.219e-05, for a prediction of zero
+  idc_vgndp_code_31 at ss_hot: extracted 1.464e-06 is beyond 0.05 of 1.219e-05, for a prediction of zero
+  idc_vgndp_code_32 at ss_hot: extracted 1.512e-06 is beyond 0.05 of 1.219e-05, for a prediction of zero
+  idc_vgndp_code_35 at ss_hot: extracted 1.655e-06 is beyond 0.05 of 1.219e-05, for a prediction of zero
+  idc_vgndp_code_63 at ss_hot: extracted 2.986e-06 is beyond 0.05 of 1.219e-05, for a prediction of zero
+  idc_vgndp_code_16 at ff_cold: extracted -5.131e-07 is beyond 0.05 of 9.043e-06, for a prediction of zero
+  idc_vgndp_code_31 at ff_cold: extracted -9.965e-07 is beyond 0.05 of 9.043e-06, for a prediction of zero
+  idc_vgndp_code_32 at ff_cold: extracted -1.025e-06 is beyond 0.05 of 9.043e-06, for a prediction of zero
+  idc_vgndp_code_35 at ff_cold: extracted -1.123e-06 is beyond 0.05 of 9.043e-06, for a prediction of zero
+  idc_vgndp_code_63 at ff_cold: schematic -5.224e-07 is beyond 0.05 of 9.043e-06, for a prediction of zero
+  idc_vgndp_code_63 at ff_cold: extracted -2.022e-06 is beyond 0.05 of 9.043e-06, for a prediction of zero
+  idc_vgndp_code_8 at fs: schematic 7.356e-07 is beyond 0.05 of 1.062e-05, for a prediction of zero
+  idc_vgndp_code_8 at fs: extracted 7.96e-07 is beyond 0.05 of 1.062e-05, for a prediction of zero
+  idc_vgndp_code_16 at fs: schematic 1.583e-06 is beyond 0.05 of 1.062e-05, for a prediction of zero
+  idc_vgndp_code_16 at fs: extracted 1.704e-06 is beyond 0.05 of 1.062e-05, for a prediction of zero
+  idc_vgndp_code_31 at fs: schematic 3.172e-06 is beyond 0.05 of 1.062e-05, for a prediction of zero
+  idc_vgndp_code_31 at fs: extracted 3.406e-06 is beyond 0.05 of 1.062e-05, for a prediction of zero
+  idc_vgndp_code_32 at fs: schematic 3.278e-06 is beyond 0.05 of 1.062e-05, for a prediction of zero
+  idc_vgndp_code_32 at fs: extracted 3.519e-06 is beyond 0.05 of 1.062e-05, for a prediction of zero
+  idc_vgndp_code_35 at fs: schematic 3.596e-06 is beyond 0.05 of 1.062e-05, for a prediction of zero
+  idc_vgndp_code_35 at fs: extracted 3.86e-06 is beyond 0.05 of 1.062e-05, for a prediction of zero
+  idc_vgndp_code_63 at fs: schematic 6.562e-06 is beyond 0.05 of 1.062e-05, for a prediction of zero
+  idc_vgndp_code_63 at fs: extracted 7.037e-06 is beyond 0.05 of 1.062e-05, for a prediction of zero
+  idc_vgndn_code_16 at ss_cold: extracted 5.287e-07 is beyond 0.05 of 8.825e-06, for a prediction of zero
+  idc_vgndn_code_31 at ss_cold: extracted 1.013e-06 is beyond 0.05 of 8.825e-06, for a prediction of zero
+  idc_vgndn_code_32 at ss_cold: extracted 1.061e-06 is beyond 0.05 of 8.825e-06, for a prediction of zero
+  idc_vgndn_code_35 at ss_cold: extracted 1.153e-06 is beyond 0.05 of 8.825e-06, for a prediction of zero
+  idc_vgndn_code_63 at ss_cold: schematic -4.451e-07 is beyond 0.05 of 8.825e-06, for a prediction of zero
+  idc_vgndn_code_63 at ss_cold: extracted 2.074e-06 is beyond 0.05 of 8.825e-06, for a prediction of zero
+  idc_vgndn_code_16 at ss_hot: extracted 7.513e-07 is beyond 0.05 of 1.219e-05, for a prediction of zero
+  idc_vgndn_code_31 at ss_hot: extracted 1.464e-06 is beyond 0.05 of 1.219e-05, for a prediction of zero
+  idc_vgndn_code_32 at ss_hot: extracted 1.512e-06 is beyond 0.05 of 1.219e-05, for a prediction of zero
+  idc_vgndn_code_35 at ss_hot: extracted 1.655e-06 is beyond 0.05 of 1.219e-05, for a prediction of zero
+  idc_vgndn_code_63 at ss_hot: extracted 2.986e-06 is beyond 0.05 of 1.219e-05, for a prediction of zero
+  idc_vgndn_code_16 at ff_cold: extracted -5.131e-07 is beyond 0.05 of 9.043e-06, for a prediction of zero
+  idc_vgndn_code_31 at ff_cold: extracted -9.964e-07 is beyond 0.05 of 9.043e-06, for a prediction of zero
+  idc_vgndn_code_32 at ff_cold: extracted -1.026e-06 is beyond 0.05 of 9.043e-06, for a prediction of zero
+  idc_vgndn_code_35 at ff_cold: extracted -1.123e-06 is beyond 0.05 of 9.043e-06, for a prediction of zero
+  idc_vgndn_code_63 at ff_cold: schematic -5.225e-07 is beyond 0.05 of 9.043e-06, for a prediction of zero
+  idc_vgndn_code_63 at ff_cold: extracted -2.022e-06 is beyond 0.05 of 9.043e-06, for a prediction of zero
+  idc_vgndn_code_8 at fs: schematic 7.356e-07 is beyond 0.05 of 1.062e-05, for a prediction of zero
+  idc_vgndn_code_8 at fs: extracted 7.96e-07 is beyond 0.05 of 1.062e-05, for a prediction of zero
+  idc_vgndn_code_16 at fs: schematic 1.583e-06 is beyond 0.05 of 1.062e-05, for a prediction of zero
+  idc_vgndn_code_16 at fs: extracted 1.704e-06 is beyond 0.05 of 1.062e-05, for a prediction of zero
+  idc_vgndn_code_31 at fs: schematic 3.172e-06 is beyond 0.05 of 1.062e-05, for a prediction of zero
+  idc_vgndn_code_31 at fs: extracted 3.406e-06 is beyond 0.05 of 1.062e-05, for a prediction of zero
+  idc_vgndn_code_32 at fs: schematic 3.278e-06 is beyond 0.05 of 1.062e-05, for a prediction of zero
+  idc_vgndn_code_32 at fs: extracted 3.519e-06 is beyond 0.05 of 1.062e-05, for a prediction of zero
+  idc_vgndn_code_35 at fs: schematic 3.596e-06 is beyond 0.05 of 1.062e-05, for a prediction of zero
+  idc_vgndn_code_35 at fs: extracted 3.86e-06 is beyond 0.05 of 1.062e-05, for a prediction of zero
+  idc_vgndn_code_63 at fs: schematic 6.562e-06 is beyond 0.05 of 1.062e-05, for a prediction of zero
+  idc_vgndn_code_63 at fs: extracted 7.037e-06 is beyond 0.05 of 1.062e-05, for a prediction of zero
   c_vgndp_code_0_devices at tt: predicted/schematic = 0.878, outside 1 +- 0.05
   c_vgndp_code_63_devices at tt: predicted/schematic = 0.931, outside 1 +- 0.05
   c_vgndn_code_0_devices at tt: predicted/schematic = 0.878, outside 1 +- 0.05
   c_vgndn_code_63_devices at tt: predicted/schematic = 0.931, outside 1 +- 0.05
-  c_vgndn_code_63 at tt: predicted/extracted = 0.925, outside 1 +- 0.05
+  c_vgndn_code_63 at tt: predicted/extracted = 0.926, outside 1 +- 0.05
   c_vgndp_code_63_devices at ss_cold: predicted/schematic = 0.918, outside 1 +- 0.05
-  c_vgndp_code_63 at ss_cold: predicted/extracted = 1.391, outside 1 +- 0.05
+  c_vgndp_code_63 at ss_cold: predicted/extracted = 1.315, outside 1 +- 0.05
   c_vgndn_code_63_devices at ss_cold: predicted/schematic = 0.918, outside 1 +- 0.05
-  c_vgndn_code_63 at ss_cold: predicted/extracted = 0.742, outside 1 +- 0.05
+  c_vgndn_code_63 at ss_cold: predicted/extracted = 0.768, outside 1 +- 0.05
   c_vgndp_code_0_devices at ss_hot: predicted/schematic = 0.785, outside 1 +- 0.05
-  c_vgndp_code_0 at ss_hot: predicted/extracted = 0.915, outside 1 +- 0.05
+  c_vgndp_code_0 at ss_hot: predicted/extracted = 0.916, outside 1 +- 0.05
   c_vgndp_code_63_devices at ss_hot: predicted/schematic = 0.904, outside 1 +- 0.05
   c_vgndn_code_0_devices at ss_hot: predicted/schematic = 0.785, outside 1 +- 0.05
-  c_vgndn_code_0 at ss_hot: predicted/extracted = 0.918, outside 1 +- 0.05
+  c_vgndn_code_0 at ss_hot: predicted/extracted = 0.919, outside 1 +- 0.05
   c_vgndn_code_63_devices at ss_hot: predicted/schematic = 0.904, outside 1 +- 0.05
-  c_vgndn_code_63 at ss_hot: predicted/extracted = 0.904, outside 1 +- 0.05
+  c_vgndn_code_63 at ss_hot: predicted/extracted = 0.907, outside 1 +- 0.05
   c_vgndp_code_63_devices at ff_cold: predicted/schematic = 0.918, outside 1 +- 0.05
   c_vgndn_code_63_devices at ff_cold: predicted/schematic = 0.918, outside 1 +- 0.05
-  c_vgndn_code_63 at ff_cold: predicted/extracted = 0.943, outside 1 +- 0.05
-  c_vgndp_code_0_devices at sf: predicted/schematic = 0.892, outside 1 +- 0.05
+  c_vgndn_code_63 at ff_cold: predicted/extracted = 0.941, outside 1 +- 0.05
+  c_vgndp_code_0_devices at sf: predicted/schematic = 0.891, outside 1 +- 0.05
   c_vgndp_code_63_devices at sf: predicted/schematic = 0.918, outside 1 +- 0.05
-  c_vgndn_code_0_devices at sf: predicted/schematic = 0.892, outside 1 +- 0.05
+  c_vgndn_code_0_devices at sf: predicted/schematic = 0.891, outside 1 +- 0.05
   c_vgndn_code_63_devices at sf: predicted/schematic = 0.918, outside 1 +- 0.05
   c_vgndp_code_0_devices at fs: predicted/schematic = 0.870, outside 1 +- 0.05
-  c_vgndp_code_63_devices at fs: predicted/schematic = -0.006, outside 1 +- 0.05
-  c_vgndp_code_63 at fs: predicted/extracted = -4.639, outside 1 +- 0.05
+  c_vgndp_code_63_devices at fs: predicted/schematic = -0.004, outside 1 +- 0.05
+  c_vgndp_code_63 at fs: predicted/extracted = -5.566, outside 1 +- 0.05
   c_vgndn_code_0_devices at fs: predicted/schematic = 0.870, outside 1 +- 0.05
-  c_vgndn_code_63_devices at fs: predicted/schematic = -0.006, outside 1 +- 0.05
-  c_vgndn_code_63 at fs: predicted/extracted = -8.637, outside 1 +- 0.05
+  c_vgndn_code_63_devices at fs: predicted/schematic = -0.004, outside 1 +- 0.05
+  c_vgndn_code_63 at fs: predicted/extracted = -13.928, outside 1 +- 0.05
 ```

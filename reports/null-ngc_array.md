@@ -5,45 +5,44 @@ The null M_null = (1/R_O + 1/R_F)/step is measured with the array on its constan
 
 ## Results
 
-61 of the 720 samples lie outside 29.5 to 33.5. The worst sample, nearest a limit or furthest past one, is seed 30 at ss_cold on the extracted view with rref -1%, M_null = 34.930. On the schematic view it is seed 6 at fs with rref -1%, M_null = 28.580. On the extracted view it is seed 30 at ss_cold with rref -1%, M_null = 34.930.
+88 of the 720 samples lie outside 29.5 to 33.5. The worst sample, nearest a limit or furthest past one, is seed 5 at ss_cold on the extracted view with rref -1%, M_null = 34.745. On the schematic view it is seed 6 at fs with rref -1%, M_null = 28.410. On the extracted view it is seed 5 at ss_cold with rref -1%, M_null = 34.745.
 
-In 2 runs an operating point converged only through source stepping or ngspice's transient fallback, which may find another state than gmin stepping; their values stand in the tables.
+In 1 runs an operating point converged only through source stepping or ngspice's transient fallback, which may find another state than gmin stepping; their values stand in the tables.
 
 | corner | view | rref | seed | M_null | convergence |
 |---|---|---:|---:|---:|---|
-| ss_cold | extracted | -1% | 30 | 34.930 | source stepping |
-| ss_cold | schematic | +1% | 7 | 34.216 | source stepping and transient op |
+| ss_cold | extracted | -1% | 5 | 34.745 | source stepping |
 
 The schematic's nominal null is held against the prediction without the gates' wiring, the extracted one against the prediction with it. The predicted least and greatest are the wired null less and plus 2.04 predicted sigma and rref's 1%, for both views. Sigma is taken over all 60 samples, so it holds the step between the two resistor values.
 
 | corner | view | nominal | predicted | mean | sigma | least | predicted least | greatest | predicted greatest | margin to 29.5 | margin to 33.5 | outside |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt | schematic | 29.95 | 29.97 | 29.93 | 0.413 | 29.00 | 30.37 | 30.77 | 32.34 | -0.50 | +2.73 | 7 of 60 |
-| tt | extracted | 31.54 | 31.36 | 31.61 | 0.497 | 30.33 | 30.37 | 32.76 | 32.34 | +0.83 | +0.74 | 0 of 60 |
-| ss_cold | schematic | 31.00 | 30.83 | 31.02 | 0.638 | 29.83 | 30.93 | 34.22 | 33.29 | +0.33 | -0.72 | 1 of 60 |
-| ss_cold | extracted | 32.18 | 32.11 | 32.30 | 0.681 | 30.72 | 30.93 | 34.93 | 33.29 | +1.22 | -1.43 | 2 of 60 |
-| ss_hot | schematic | 30.71 | 30.40 | 30.70 | 0.377 | 29.91 | 30.78 | 31.42 | 32.58 | +0.41 | +2.08 | 0 of 60 |
-| ss_hot | extracted | 32.10 | 31.68 | 32.19 | 0.459 | 31.03 | 30.78 | 33.18 | 32.58 | +1.53 | +0.32 | 0 of 60 |
-| ff_cold | schematic | 29.79 | 30.19 | 29.77 | 0.449 | 28.70 | 30.59 | 30.71 | 32.90 | -0.80 | +2.79 | 18 of 60 |
-| ff_cold | extracted | 31.93 | 31.75 | 32.01 | 0.556 | 30.51 | 30.59 | 33.33 | 32.90 | +1.01 | +0.17 | 0 of 60 |
-| sf | schematic | 30.44 | 30.43 | 30.42 | 0.431 | 29.44 | 30.80 | 31.31 | 32.88 | -0.06 | +2.19 | 1 of 60 |
-| sf | extracted | 32.06 | 31.84 | 32.13 | 0.517 | 30.82 | 30.80 | 33.34 | 32.88 | +1.32 | +0.16 | 0 of 60 |
-| fs | schematic | 29.49 | 29.61 | 29.48 | 0.396 | 28.58 | 30.04 | 30.26 | 31.94 | -0.92 | +3.24 | 32 of 60 |
-| fs | extracted | 31.05 | 30.99 | 31.12 | 0.477 | 29.87 | 30.04 | 32.22 | 31.94 | +0.37 | +1.28 | 0 of 60 |
+| tt | schematic | 29.77 | 29.79 | 29.75 | 0.411 | 28.82 | 30.39 | 30.59 | 32.36 | -0.68 | +2.91 | 19 of 60 |
+| tt | extracted | 31.56 | 31.37 | 31.65 | 0.462 | 30.74 | 30.39 | 32.69 | 32.36 | +1.24 | +0.81 | 0 of 60 |
+| ss_cold | schematic | 30.82 | 30.65 | 30.79 | 0.485 | 29.65 | 30.92 | 31.83 | 33.28 | +0.15 | +1.67 | 0 of 60 |
+| ss_cold | extracted | 32.17 | 32.10 | 32.34 | 0.619 | 31.22 | 30.92 | 34.75 | 33.28 | +1.72 | -1.25 | 2 of 60 |
+| ss_hot | schematic | 30.53 | 30.22 | 30.52 | 0.374 | 29.74 | 30.78 | 31.23 | 32.58 | +0.24 | +2.27 | 0 of 60 |
+| ss_hot | extracted | 32.09 | 31.68 | 32.16 | 0.437 | 31.35 | 30.78 | 33.22 | 32.58 | +1.85 | +0.28 | 0 of 60 |
+| ff_cold | schematic | 29.62 | 30.01 | 29.59 | 0.446 | 28.53 | 30.64 | 30.52 | 32.94 | -0.97 | +2.98 | 25 of 60 |
+| ff_cold | extracted | 31.97 | 31.79 | 32.08 | 0.512 | 31.06 | 30.64 | 33.21 | 32.94 | +1.56 | +0.29 | 0 of 60 |
+| sf | schematic | 30.25 | 30.24 | 30.23 | 0.428 | 29.27 | 30.81 | 31.12 | 32.90 | -0.23 | +2.38 | 4 of 60 |
+| sf | extracted | 32.07 | 31.85 | 32.17 | 0.478 | 31.22 | 30.81 | 33.26 | 32.90 | +1.72 | +0.24 | 0 of 60 |
+| fs | schematic | 29.31 | 29.43 | 29.30 | 0.393 | 28.41 | 30.06 | 30.08 | 31.94 | -1.09 | +3.42 | 38 of 60 |
+| fs | extracted | 31.08 | 31.00 | 31.16 | 0.447 | 30.29 | 30.06 | 32.15 | 31.94 | +0.79 | +1.35 | 0 of 60 |
 
 | corner | view | spread within each rref | predicted sigma of g_u | step (mS) | R_F (ohm) | predicted | reference current (uA) | supply at code 63 (mA) | predicted |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt | schematic | 0.94% | 1.06% | 0.2078 | 1500.8 | 1500.8 | 50.23 | 1.680 | 1.634 |
-| tt | extracted | 1.21% | 1.06% | 0.1972 | 1500.8 | 1500.8 | 50.21 | 1.679 | 1.634 |
-| ss_cold | schematic | 1.72% | 1.32% | 0.1987 | 1651.4 | 1651.4 | 40.72 | 1.336 | 1.307 |
-| ss_cold | extracted | 1.93% | 1.32% | 0.1915 | 1651.4 | 1651.4 | 40.70 | 1.335 | 1.307 |
-| ss_hot | schematic | 0.77% | 0.91% | 0.1996 | 1741.1 | 1741.1 | 57.03 | 1.858 | 1.836 |
-| ss_hot | extracted | 1.06% | 0.91% | 0.1910 | 1741.1 | 1741.1 | 57.01 | 1.857 | 1.836 |
-| ff_cold | schematic | 1.14% | 1.28% | 0.2130 | 1262.8 | 1262.8 | 43.03 | 1.494 | 1.404 |
-| ff_cold | extracted | 1.43% | 1.28% | 0.1988 | 1262.8 | 1262.8 | 43.01 | 1.495 | 1.404 |
-| sf | schematic | 0.99% | 1.10% | 0.2044 | 1500.8 | 1500.8 | 49.44 | 1.618 | 1.604 |
-| sf | extracted | 1.25% | 1.10% | 0.1941 | 1500.8 | 1500.8 | 49.41 | 1.618 | 1.604 |
-| fs | schematic | 0.90% | 1.02% | 0.2110 | 1500.8 | 1500.8 | 51.01 | 1.492 | 1.659 |
-| fs | extracted | 1.17% | 1.02% | 0.2004 | 1500.8 | 1500.8 | 50.99 | 1.492 | 1.659 |
+| tt | schematic | 0.94% | 1.06% | 0.2090 | 1500.8 | 1500.8 | 50.23 | 1.690 | 1.644 |
+| tt | extracted | 1.06% | 1.06% | 0.1971 | 1500.8 | 1500.8 | 50.21 | 1.690 | 1.644 |
+| ss_cold | schematic | 1.22% | 1.32% | 0.1999 | 1651.4 | 1651.4 | 40.72 | 1.345 | 1.315 |
+| ss_cold | extracted | 1.71% | 1.32% | 0.1915 | 1651.4 | 1651.4 | 40.70 | 1.344 | 1.315 |
+| ss_hot | schematic | 0.77% | 0.91% | 0.2008 | 1741.1 | 1741.1 | 57.03 | 1.869 | 1.847 |
+| ss_hot | extracted | 0.96% | 0.91% | 0.1910 | 1741.1 | 1741.1 | 57.01 | 1.868 | 1.847 |
+| ff_cold | schematic | 1.14% | 1.26% | 0.2143 | 1262.8 | 1262.8 | 43.03 | 1.503 | 1.413 |
+| ff_cold | extracted | 1.25% | 1.26% | 0.1985 | 1262.8 | 1262.8 | 43.01 | 1.504 | 1.413 |
+| sf | schematic | 0.99% | 1.10% | 0.2057 | 1500.8 | 1500.8 | 49.44 | 1.628 | 1.614 |
+| sf | extracted | 1.08% | 1.10% | 0.1940 | 1500.8 | 1500.8 | 49.41 | 1.628 | 1.614 |
+| fs | schematic | 0.90% | 1.01% | 0.2122 | 1500.8 | 1500.8 | 51.01 | 1.503 | 1.670 |
+| fs | extracted | 1.03% | 1.01% | 0.2002 | 1500.8 | 1500.8 | 50.99 | 1.502 | 1.670 |
 
 The spread within each rref is the pooled relative standard deviation of M_null about each resistor value's own mean. The second table's step, R_F, reference current and supply current of array and bias at code 63 are the nominal run's.
