@@ -235,24 +235,24 @@ def _committed(root, cell):
 
 
 def test_committed_capacitance_against_hand_sum_at_tt(root):
-    # the printed figures at tt: a drawn unit off 43.396 fF, on 48.5833 fF, k_off 0.913444,
-    # k 0.894956; vgndp's wiring 4086.46 fF, 267.188 fF of it to vgndn, 902.898 fF to gn
-    # and 25.3852 fF to gp
-    #   code 0:  63 x 43.396 + 4086.46 + 267.188 - 0.913444 x (902.898 - 25.3852)
-    #            = 2733.95 + 4353.65 - 801.56 = 6286.04 fF
-    #   code 63: 63 x 48.5833 + 4353.65 - 0.894956 x 877.513 = 3060.75 + 4353.65 - 785.34
-    #            = 6629.06 fF
+    # the printed figures at tt: a drawn unit off 45.1277 fF, on 50.2541 fF, k_off 0.90761,
+    # k 0.889339; vgndp's wiring 4100.63 fF, 267.188 fF of it to vgndn, 896.481 fF to gn
+    # and 25.3213 fF to gp
+    #   code 0:  63 x 45.1277 + 4100.63 + 267.188 - 0.90761 x (896.481 - 25.3213)
+    #            = 2843.05 + 4367.82 - 790.67 = 6420.19 fF
+    #   code 63: 63 x 50.2541 + 4367.82 - 0.889339 x 871.160 = 3166.01 + 4367.82 - 774.76
+    #            = 6759.07 fF
     unit, whole = _committed(root, "ngc_unit"), _committed(root, "ngc_array")
-    printed = {"c_vgnd_off_drawn": 43.396e-15, "c_vgnd_on_drawn": 48.5833e-15, "k_off": 0.913444, "k": 0.894956}
+    printed = {"c_vgnd_off_drawn": 45.1277e-15, "c_vgnd_on_drawn": 50.2541e-15, "k_off": 0.90761, "k": 0.889339}
     for fig, value in printed.items():
         assert unit[(fig, "tt")] == pytest.approx(value, rel=1e-5), fig
-    for fig, value in {"wiring_vgndp": 4086.46e-15, "wiring_vgndp_vgndn": 267.188e-15,
-                       "wiring_vgndp_gn": 902.898e-15, "wiring_vgndp_gp": 25.3852e-15}.items():
+    for fig, value in {"wiring_vgndp": 4100.63e-15, "wiring_vgndp_vgndn": 267.188e-15,
+                       "wiring_vgndp_gn": 896.481e-15, "wiring_vgndp_gp": 25.3213e-15}.items():
         assert whole[(fig, "tt")] == pytest.approx(value, rel=1e-5), fig
-    assert whole[("c_vgndp_code_0", "tt")] == pytest.approx(6286.04e-15, rel=1e-4)
-    assert whole[("c_vgndp_code_63", "tt")] == pytest.approx(6629.06e-15, rel=1e-4)
+    assert whole[("c_vgndp_code_0", "tt")] == pytest.approx(6420.19e-15, rel=1e-4)
+    assert whole[("c_vgndp_code_63", "tt")] == pytest.approx(6759.07e-15, rel=1e-4)
     # the gates counted as still, or the other VGND once, would miss by more than 3%
-    assert abs(6286.04 / (6286.04 + 801.56) - 1) > 0.03 and abs(6286.04 / (6286.04 - 267.188) - 1) > 0.03
+    assert abs(6420.19 / (6420.19 + 790.67) - 1) > 0.03 and abs(6420.19 / (6420.19 - 267.188) - 1) > 0.03
 
 
 # compare's table
