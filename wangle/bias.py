@@ -22,11 +22,10 @@ NETLISTS = {
 }
 NFET, PFET = size.NFET, size.PFET
 
-# a beta multiplier: core (diode) and wide (RATIO times core, source on rref) below, the
-# pfet mirror (diode on the wide branch) and feed (into the core) above. Every output is a
-# pfet of the mirror's finger: tailfeed into the tail's replica (vbn), gatefeed into the
-# gate's replica (vbg); loadsink, a finger of the tail's replica on vbn, draws the load's
-# replica (vbp).
+# device names: core (diode) and wide (RATIO times core, source on rref) under the pfet
+# mirror (diode on the wide branch) and feed (into the core); tailfeed, a mirror output,
+# into tailcascode over tailcopy (vbn); loadsink on vbn under loadcopy (vbp); gatesink on
+# vbn under gatebias, mirrored by gatefeed into gatecopy (vbg)
 RATIO = 8
 FINGER_UM = 4.0
 CORE_GM_ID = 18.0
@@ -37,7 +36,7 @@ GATEBIAS_GM_ID = 16.0
 # two tail fingers, about 14 uA: vbg then slews the array's coupled gates, about 44 pF,
 # in a few microseconds
 GATESINK_M = 2
-# the corners that bound the source voltage: the lowest and the highest
+# the corners whose headroom bounds the source voltage from below and from above
 SCAN_CORNERS = ("ss_cold", "ss_hot", "ff_cold")
 # the tail's copy holds at most this many units' worth of tail and pair
 COPIES_MAX = 8
