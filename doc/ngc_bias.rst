@@ -52,11 +52,12 @@ Three copies carry the current to the array. XTAILFEED feeds eight units' worth 
 so the tail's copy sits at the same drain voltage as the tails in the array, and the
 tails' current follows the copy at every corner. XLOADSINK, one unit's tail on vbn,
 draws one unit's current from XLOADCOPY, a diode of a unit's two loads, which makes vbp.
-Its drain sits at vbp rather than at the tails' drain voltage, which moves the loads'
-current by a few percent against the pair's but leaves g_u alone; a cascode there would
-take the headroom that the tails need at ss_cold. XGATESINK and the low-overdrive diode XGATEBIAS feed XGATEFEED, which drives
-the diode XGATECOPY to make vbg. Its length and width set the pair's source voltage; the
-tool picks them for the most headroom at the worst corner.
+Its drain sits at vbp rather than at the tails' drain voltage. That moves the loads'
+current against the pair's, by up to 6% at fs in the tool's prediction, but leaves g_u
+alone, and a cascode there would take the headroom that the tails need at ss_cold.
+XGATESINK feeds the low-overdrive diode XGATEBIAS, which XGATEFEED mirrors into the diode
+XGATECOPY to make vbg. XGATECOPY's width sets the pair's source voltage, and the tool
+picks it for the most headroom at the worst corner.
 
 The start-up senses the reference through XSENSE, a few fingers of the mirror, against
 the weak sink XSINK. With no current in the reference, ``up`` is low, ``kick`` is high
