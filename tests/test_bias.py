@@ -70,6 +70,10 @@ def test_garbled_parameter_line_fails(tmp_path):
         bias.read_params(bad)
     with pytest.raises(bias.BiasError, match="cannot read"):
         bias.read_params(tmp_path / "missing.spice")
+    twice = tmp_path / "twice.spice"
+    twice.write_text(".param rref=1620\n.param core_w=4 rref=1650\n")
+    with pytest.raises(bias.BiasError, match="2: rref is set twice"):
+        bias.read_params(twice)
 
 
 def test_missing_size_fails(root, tmp_path):

@@ -266,10 +266,10 @@ def test_budget_just_past_each_limit(ratio, inside):
 
 
 @pytest.mark.parametrize("text,match", [
-    (".param a=1\n", "0 .param lines"),
-    (".param rref=1620\n.param rref=1650\n", "2 .param lines"),
-    (".param rref=1.6k\n", "not a positive number"),
-    (".param rref=-1620\n", "not a positive number")])
+    (".param a=1\n", "rref is not set"),
+    (".param rref=1620\n.param rref=1650\n", "rref is set twice"),
+    (".param rref=1.6k\n", "'rref=1.6k' is not name=number"),
+    (".param rref=-1620\n", "not set to a positive number")])
 def test_bad_rref_fails(tmp_path, text, match):
     path = tmp_path / "params.spice"
     path.write_text(text)

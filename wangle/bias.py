@@ -637,6 +637,8 @@ def read_params(path: Path) -> dict[str, float]:
             m = PARAM_RE.fullmatch(w)
             if not m:
                 raise BiasError(f"{path}:{n}: {w!r} is not name=number")
+            if m.group(1) in found:
+                raise BiasError(f"{path}:{n}: {m.group(1)} is set twice")
             found[m.group(1)] = float(m.group(2))
     return found
 

@@ -7,7 +7,6 @@ import os
 import re
 import shutil
 import statistics
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -41,8 +40,7 @@ MARK = re.compile(r"^\s*sample\s*=\s*(.*?)\s*$")
 # ngspice's notes when gmin stepping fails; the op that follows may have found another state
 FALLBACKS = {"Starting source stepping": "source stepping", "Transient op started": "transient op"}
 # a checkvalid warning is a vector that was not there, which ngspice computes on without
-BAD = re.compile(r"\s*(Error|error:|ERROR)|.*could not find a valid modelname|Warning from checkvalid|"
-                 r"(?i:.*(singular matrix|timestep too small))")
+BAD = re.compile(sim.BAD.pattern + r"|Warning from checkvalid")
 
 
 @dataclass(frozen=True)
@@ -197,28 +195,9 @@ def read_run(out: str, job: Job, r_o: float, where: str) -> list[Sample]:
 
 
 def run(text: str, folder: Path, name: str = "ngc_null", timeout_s: float = 4 * 3600) -> str:
-    """sim.run, with ngspice's notes kept in their place among the printed lines, so that
-    each sample's notes fall after its own mark. stdbuf flushes every printed line, or a
-    note can land in the middle of a number. The time-out only stops a hung process."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(sim.SPICEINIT)
-    sp, log = folder / f"{name}.sp", folder / f"{name}.log"
-    sp.write_text(text)
-    try:
-        proc = subprocess.run(["stdbuf", "-oL", sim.ngspice(), "-b", sp.name], cwd=folder,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                              timeout=timeout_s, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    except FileNotFoundError as exc:
-        raise sim.SimError(f"{sp}: cannot start {exc.filename}") from exc
-    except subprocess.TimeoutExpired as exc:
-        raise sim.SimError(f"{sp}: ngspice did not finish in {timeout_s} s") from exc
-    log.write_text(proc.stdout)
-    if proc.returncode != 0:
-        raise sim.SimError(f"{sp}: ngspice exit {proc.returncode}; see {log}")
-    bad = [line for line in proc.stdout.splitlines() if BAD.match(line)]
-    if bad:
-        raise sim.SimError(f"{sp}: {bad[0].strip()}; see {log}")
-    return proc.stdout
+    """sim.run with the output merged, so that each sample's notes fall after its own
+    mark; a warning from checkvalid fails the run too."""
+    return sim.run(text, folder, name, timeout_s, merged=True, bad=BAD)
 
 
 def sizes(text: str) -> list[str]:

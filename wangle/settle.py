@@ -5,7 +5,6 @@ import datetime
 import math
 import os
 import platform
-import re
 import shutil
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -247,18 +246,11 @@ def rise_time(t, y, level: float) -> float:
 def read_rref(path: Path = BIAS_PARAMS) -> float:
     """The reference resistor of the bias's parameter file, in ohm."""
     try:
-        text = Path(path).read_text()
-    except OSError as exc:
-        raise SettleError(f"{path}: cannot read: {exc.strerror}") from exc
-    found = re.findall(r"(?m)^\.param\b.*?\brref\s*=\s*(\S+)", text)
-    if len(found) != 1:
-        raise SettleError(f"{path}: {len(found)} .param lines set rref; one is needed")
-    try:
-        value = float(found[0])
-    except ValueError:
-        value = float("nan")
+        value = bias.read_params(path).get("rref", math.nan)
+    except bias.BiasError as exc:
+        raise SettleError(str(exc)) from None
     if not (math.isfinite(value) and value > 0):
-        raise SettleError(f"{path}: rref = {found[0]!r} is not a positive number of ohm")
+        raise SettleError(f"{path}: rref is not set to a positive number of ohm")
     return value
 
 

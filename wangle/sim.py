@@ -89,10 +89,18 @@ def ngspice() -> str:
     return exe
 
 
-def run(deck: str, folder: str | Path, name: str = "run", timeout_s: float = 1800) -> str:
+BAD = re.compile(r"\s*(Error|error:|ERROR)|.*could not find a valid modelname|"
+                 r"(?i:.*(singular matrix|timestep too small))")
+
+
+def run(deck: str, folder: str | Path, name: str = "run", timeout_s: float = 1800,
+        merged: bool = False, bad: re.Pattern = BAD) -> str:
     """Run one deck in batch mode in its own folder; return its output.
 
-    The time-out only stops a hung process; a run that hits it is an error.
+    With merged, ngspice's notes stay in their place among the printed lines: stdbuf
+    flushes every line, or a note can land in the middle of a number. A line that bad
+    matches fails the run. The time-out only stops a hung process; a run that hits it
+    is an error.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -100,20 +108,25 @@ def run(deck: str, folder: str | Path, name: str = "run", timeout_s: float = 180
     sp = folder / f"{name}.sp"
     sp.write_text(deck)
     log = folder / f"{name}.log"
+    command = [ngspice(), "-b", sp.name]
+    streams = {"capture_output": True}
+    if merged:
+        command = ["stdbuf", "-oL"] + command
+        streams = {"stdout": subprocess.PIPE, "stderr": subprocess.STDOUT}
     try:
-        proc = subprocess.run([ngspice(), "-b", sp.name], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout_s, env={**os.environ, "OMP_NUM_THREADS": "1"})
+        proc = subprocess.run(command, cwd=folder, text=True, timeout=timeout_s,
+                              env={**os.environ, "OMP_NUM_THREADS": "1"}, **streams)
+    except FileNotFoundError as exc:
+        raise SimError(f"{sp}: cannot start {exc.filename}") from exc
     except subprocess.TimeoutExpired as exc:
         raise SimError(f"{sp}: ngspice did not finish in {timeout_s} s") from exc
-    out = proc.stdout + proc.stderr
+    out = proc.stdout + (proc.stderr or "")
     log.write_text(out)
     if proc.returncode != 0:
         raise SimError(f"{sp}: ngspice exit {proc.returncode}; see {log}")
-    bad = [l for l in out.splitlines()
-           if re.match(r"\s*(Error|error:|ERROR)", l) or "could not find a valid modelname" in l
-           or "singular matrix" in l.lower() or "timestep too small" in l.lower()]
-    if bad:
-        raise SimError(f"{sp}: {bad[0].strip()}; see {log}")
+    found = [l for l in out.splitlines() if bad.match(l)]
+    if found:
+        raise SimError(f"{sp}: {found[0].strip()}; see {log}")
     return out
 
 
