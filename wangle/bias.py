@@ -8,7 +8,7 @@ from pathlib import Path
 
 from scipy import optimize
 
-from . import kit, lookup, sim, size
+from . import kit, lookup, predicted, sim, size
 from .spec import BbtiaSpec, Corner
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -527,7 +527,6 @@ ORDER = ("core", "wide", "mirror", "feed", "tailfeed", "tailcascode", "tailcopy"
 
 
 def write_params(s: BiasSizes, extra: dict[str, float], rf_l: float, path: Path) -> None:
-    from . import predicted
     lines = [f"* {predicted.GENERATOR}",
              "* ngc_bias sizes: lengths and widths in um, m fingers; rref in ohm is the bench's"]
     for name in ORDER:
@@ -549,12 +548,7 @@ I_SHARE_A = 2.0e-3
 
 def check_headroom(points: list[BiasPoint]) -> tuple[str, float]:
     """Refuse a bias whose stacks do not fit at their worst corner."""
-    flat = {f"{name} at {p.corner.name}": v for p in points for name, v in p.headroom.items()}
-    where, least = size.worst(flat, least=True)
-    if least < 0:
-        raise BiasError(f"ngc_bias: the {where.replace(' at ', ' stack does not fit at ')}: "
-                        f"{-least * 1e3:.0f} mV short (margin {size.MARGIN_V * 1e3:.0f} mV beyond vdsat)")
-    return where, least
+    return size.check_headroom(points, "ngc_bias", BiasError)
 
 
 def supply(p: BiasPoint) -> float:

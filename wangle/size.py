@@ -400,13 +400,14 @@ def fit_tail(spec: BbtiaSpec, sizes: Sizes, wiring: GateWiring = NO_WIRING
     return sizes, points
 
 
-def check_headroom(points: list[CornerPoint]) -> tuple[str, float]:
-    """Refuse a stack that does not fit at its worst corner; return the least headroom."""
+def check_headroom(points: list, cell: str = "ngc_unit", error: type = SizeError) -> tuple[str, float]:
+    """Refuse a stack that does not fit at its worst corner; return the least headroom.
+    points are any with corner and headroom, a cell's stacks by name."""
     flat = {f"{name} at {p.corner.name}": v for p in points for name, v in p.headroom.items()}
     where, least = worst(flat, least=True)
     if least < 0:
-        raise SizeError(f"ngc_unit: the {where.replace(' at ', ' stack does not fit at ')}: "
-                        f"{-least * 1e3:.0f} mV short (margin {MARGIN_V * 1e3:.0f} mV beyond vdsat)")
+        raise error(f"{cell}: the {where.replace(' at ', ' stack does not fit at ')}: "
+                    f"{-least * 1e3:.0f} mV short (margin {MARGIN_V * 1e3:.0f} mV beyond vdsat)")
     return where, least
 
 
@@ -544,10 +545,8 @@ def size_bias(spec: BbtiaSpec, sizes: Sizes, wiring: GateWiring, out: Path) -> N
     bias.write_params(s, extra, rf_l, out / "ngc_bias_params.spice")
     predicted.write(bias.predictions(spec, s, points, avt, r_f, wiring), out / "predicted.csv")
     print(f"ngc_bias: rref {s.rref:g} ohm, A_VT {avt[NFET] * 1e3:.2f} (nfet) and "
-          f"{avt[PFET] * 1e3:.2f} mV um (pfet), R_F {RF_NOTE.format(l=rf_l)}")
+          f"{avt[PFET] * 1e3:.2f} mV um (pfet), R_F res_high_po {bias.RF_W_UM:g} x {rf_l:g} um")
     print(bias.report(points, spec, r_f))
     print(f"least headroom: {where_h}, {least_h * 1e3:.0f} mV; most supply at code 63: {where_i}, "
           f"{most_i * 1e3:.3f} mA of {bias.I_SHARE_A * 1e3:.1f} mA")
 
-
-RF_NOTE = "res_high_po 1.41 x {l:g} um"
