@@ -11,6 +11,8 @@ USAGE = """usage: wangle COMMAND [ARGS]
   settle  [--workers N]                 ngc_bias's stability and the array's start-up;
                                         write reports/settle-ngc_bias.md
   null    [--workers N]                 the array's null over corners and mismatch samples
+  im3     [SPEC] --corner C             the two-tone search of bbtia's optimum code at one
+                                        corner; without --corner, signoff's command bench
 """
 
 
@@ -49,6 +51,15 @@ def main(argv: list[str] | None = None) -> int:
             from .settle import cli
         elif cmd == "null":
             from .null import cli
+        elif cmd == "im3":
+            from .im3 import Im3Error, cli as run_im3
+
+            def cli(rest):
+                try:
+                    return run_im3(rest)
+                except Im3Error as exc:
+                    print(f"wangle im3: {exc}", file=sys.stderr)
+                    return 1
         else:
             print(f"wangle: unknown command {cmd!r}\n{USAGE}", file=sys.stderr)
             return 2
