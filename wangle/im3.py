@@ -30,6 +30,10 @@ TONE_TOLERANCE = 0.02
 # samples in one period of the tones' spacing, and the settling before the record
 SAMPLES = 3200
 SETTLE_S = 2e-6
+# A sine switched on at full amplitude leaves a tail of about 1/(w*tau) of itself in every
+# slow high-pass of the block (the array's gates, the output stage's floating gates). The
+# tones rise over RISE_S instead.
+RISE_S = 1e-6
 # The record and the window CHECK_SAMPLES earlier, both of whole periods, must give the
 # same phasors. A tone or product that differs by more than this share of itself, and by
 # more than STATIONARY_FLOOR of the plan's amplitude, marks the record as not stationary.
@@ -323,16 +327,27 @@ option rshunt=1e15"""]
     return "\n".join(lines) + "\n"
 
 
+def envelope(points: int = 16) -> str:
+    """PWL pairs of a raised cosine from 0 to 1 over RISE_S."""
+    pairs = []
+    for i in range(points + 1):
+        t = RISE_S * i / points
+        pairs.append(f"{t:.6g} {0.5 * (1 - math.cos(math.pi * i / points)):.6g}")
+    return " ".join(pairs)
+
+
 def transient_deck(setup: str, plan: Plan, vdd: float, code: int, nodes) -> str:
     period = 1 / plan.spacing_hz
     step = period / SAMPLES
-    start = SETTLE_S - CHECK_SAMPLES * step
     stop = SETTLE_S + period
-    if start <= 0:
+    if SETTLE_S <= CHECK_SAMPLES * step:
         raise Im3Error("the settling time is shorter than the stationarity check")
     lines = [_top(setup, plan) + f"""Rref rref 0 {{rref}}
 Vs1 vs1 0 dc 0 ac 1 sin(0 0 {plan.f1_hz:.9g})
-Vs2 vs vs1 dc 0 ac 0 sin(0 0 {plan.f2_hz:.9g})
+Vs2 vsum vs1 dc 0 ac 0 sin(0 0 {plan.f2_hz:.9g})
+* the tones rise on a raised cosine; the envelope is 1 at the ac run's operating point
+Venvelope envelope 0 dc 1 pwl({envelope()})
+Bs vs 0 v = v(vsum)*v(envelope)
 Esp sp cm vs 0 0.5
 Esn sn cm vs 0 -0.5
 Rop sp vinp {{r_o}}
@@ -362,9 +377,10 @@ shell rm -f record.txt"""]
     for node in nodes:
         lines.append(f"stop when v({node}) > {vdd + RAIL_MARGIN_V:.6g}")
         lines.append(f"stop when v({node}) < {-RAIL_MARGIN_V:.6g}")
+    # ngspice checks stop conditions only at saved points, so every point from 0 is saved
     lines += [
-        f"tran {step:.9g} {stop:.9g} {start:.9g} {step:.9g}",
-        "let t_end = time[length(time) - 1]",
+        f"tran {step:.9g} {stop:.9g} 0 {step:.9g}",
+        "let t_end = vecmax(time)",
         "print t_end",
         f"if t_end < {stop * (1 - 1e-9):.9g}",
         "  echo left the rails",
@@ -463,10 +479,12 @@ def transient(setup: Setup, plan: Plan, code: int) -> Record:
         return Record(code, drive_v=(drive_low, drive_high), state="unstable",
                       why=f"left the rails at {t_end:.4g} s" + (f": {met[0]}" if met else ""),
                       seconds=seconds)
-    samples = read_record(folder / "record.txt", SETTLE_S - CHECK_SAMPLES * step, step)
+    samples = read_record(folder / "record.txt", 0.0, step)
     # linearize ends on the stop time, one sample past the record
-    if len(samples) == SAMPLES + CHECK_SAMPLES + 1:
-        samples = samples[:-1]
+    total = round(stop / step) + 1
+    if len(samples) != total:
+        raise Im3Error(f"{folder}/record.txt: {len(samples)} samples, expected {total}")
+    samples = samples[-(SAMPLES + CHECK_SAMPLES + 1):-1]
     found_record = analyse(samples, plan, code, (drive_low, drive_high))
     found_record.seconds = seconds
     return found_record
@@ -536,14 +554,15 @@ class Result:
 
 
 def search(setup: Setup, plan: Plan, offset: float, floor_db: float = FLOOR_DB,
-           run=transient) -> Result:
+           run=transient, records: dict | None = None) -> Result:
     """Codes 0 and 31 for im3_gain, and the optimum found from the conductance null plus
-    the predicted offset, at most TRANSIENTS_MAX transients in all."""
+    the predicted offset, at most TRANSIENTS_MAX transients in all. records, when given,
+    collects each transient as it ends, so that a search that fails can still show them."""
     ys = admittance(setup, plan, GAIN_CODES)
     conductance = {c: (v["y1"].real + v["y2"].real) / 2 for c, v in ys.items()}
     null = null_estimate(conductance, *GAIN_CODES)
     start = null + offset
-    records: dict[int, Record] = {}
+    records = {} if records is None else records
 
     def simulate(code: int) -> None:
         if len(records) >= TRANSIENTS_MAX:
@@ -569,11 +588,10 @@ def search(setup: Setup, plan: Plan, offset: float, floor_db: float = FLOOR_DB,
     return Result(setup.corner.name, null, start, records, opt, tied, gain, null_low, null_high)
 
 
-def report(result: Result) -> list[str]:
-    """The figures as name = number lines; words go on lines without an equals sign."""
+def report_records(records: dict[int, Record]) -> list[str]:
     lines = []
-    for code in sorted(result.records):
-        r = result.records[code]
+    for code in sorted(records):
+        r = records[code]
         lines.append(f"drive_low_code_{code}_v = {r.drive_v[0]:.6g}")
         lines.append(f"drive_high_code_{code}_v = {r.drive_v[1]:.6g}")
         if r.stable:
@@ -589,6 +607,12 @@ def report(result: Result) -> list[str]:
         else:
             lines.append(f"code {code}: {r.state}, {r.why}")
         lines.append(f"seconds_code_{code} = {r.seconds:.2f}")
+    return lines
+
+
+def report(result: Result) -> list[str]:
+    """The figures as name = number lines; words go on lines without an equals sign."""
+    lines = report_records(result.records)
     lines.append(f"null_conductance = {result.null_conductance:.4f}")
     lines.append(f"search_start = {result.start:.4f}")
     if len(result.tied) > 1:
@@ -616,6 +640,8 @@ def predicted_offset(corner: str, path: Path = PREDICTED) -> float:
         raise Im3Error(f"{path}: cannot read: {exc.strerror}") from exc
     values = {}
     for row in rows[1:]:
+        if len(row) < 3:
+            raise Im3Error(f"{path}: a row cut short: {','.join(row)}")
         if row[1] == corner and row[0] in ("opt_code", "null_code"):
             try:
                 values[row[0]] = float(row[2])
@@ -661,7 +687,13 @@ def cli(argv: list[str] | None = None) -> int:
         setup = _signoff_setup()
     setup.guards = guard_nodes(setup.netlist.read_text(), read_guards())
     offset = args.offset if args.offset is not None else predicted_offset(setup.corner.name)
-    result = search(setup, plan, offset)
+    records: dict[int, Record] = {}
+    try:
+        result = search(setup, plan, offset, records=records)
+    except Im3Error:
+        for line in report_records(records):
+            print(line.replace(" = ", ": "), flush=True)
+        raise
     for line in report(result):
         print(line, flush=True)
     return 0
