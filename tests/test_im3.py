@@ -178,19 +178,12 @@ def test_standin_measures_beside_the_null(cases, tmp_path):
     assert record.im3_dbc < -60
 
 
-LEFT_EARLY = ("a record that leaves the rails before the saved window has a time vector of "
-              "one point, and time[length(time) - 1] fails in ngspice with 'indexing a "
-              "scalar'; the run ends in SimError, not as an unstable record")
-
-
-@pytest.mark.xfail(strict=True, raises=sim.SimError, reason=LEFT_EARLY)
 def test_standin_code_31_leaves_the_rails(cases, tmp_path):
     record = im3.transient(standin(cases, tmp_path), PLAN, 31)
     assert record.state == "unstable" and not record.stable
     assert "condition met" in record.why
 
 
-@pytest.mark.xfail(strict=True, raises=sim.SimError, reason=LEFT_EARLY)
 def test_standin_search(cases, tmp_path):
     result = im3.search(standin(cases, tmp_path), PLAN, offset=0)
     assert result.null_conductance == pytest.approx(15.6, abs=0.01)
@@ -417,11 +410,15 @@ def test_transient_without_its_end_time_fails(cases, tmp_path, ngspice_output):
 
 
 def full_run(extra=0):
+    """A whole transient from 0: the settling, the check window, the record and the
+    sample on the stop time, with extra samples past it."""
     stop = im3.SETTLE_S + 1 / PLAN.spacing_hz
     out = ngspice_text({"drive_low": 0.05, "drive_high": 0.05, "t_end": stop})
-    samples = record_samples(a3=0.02)
-    samples += samples[CHECK_SAMPLES:CHECK_SAMPLES + 1 + extra]
-    return out, record_text(samples)
+    period = record_samples(a3=0.02)[:SAMPLES]
+    total = round(stop / STEP) + 1 + extra
+    first = round(START / STEP)
+    samples = [period[(i - first) % SAMPLES] for i in range(total)]
+    return out, record_text(samples, start=0.0)
 
 
 @pytest.mark.parametrize("extra,passes", [(0, True), (1, False)])
@@ -431,7 +428,7 @@ def test_transient_reads_the_sample_past_the_record(tmp_path, ngspice_output, ex
         record = im3.transient(fake_setup(tmp_path), PLAN, 62)
         assert record.state == "measured" and record.drive_v == (0.05, 0.05)
     else:
-        with pytest.raises(Im3Error, match=f"{SAMPLES + CHECK_SAMPLES + 2} samples"):
+        with pytest.raises(Im3Error, match=f"{round(im3.SETTLE_S / STEP) + SAMPLES + 2} samples"):
             im3.transient(fake_setup(tmp_path), PLAN, 62)
 
 
@@ -641,8 +638,6 @@ def test_predicted_offset_at_a_missing_corner_fails(cases):
         im3.predicted_offset("ff_hot", cases / "im3" / "predicted.csv")
 
 
-@pytest.mark.xfail(strict=True, raises=IndexError,
-                   reason="a row cut short ends in IndexError, not Im3Error")
 @pytest.mark.parametrize("change", [
     ("null_code,tt,30.62,1,\"the conductance null, (1/R_O + 1/R_F)/step\",", "null_code,tt"),
     ("bw,tt,1.28e+07,Hz,the lower of codes 0 and 31,", "bw"),
