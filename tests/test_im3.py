@@ -376,6 +376,7 @@ def ngspice_output(monkeypatch):
             (folder / f"{name}.sp").write_text(deck)
             if record is not None:
                 (folder / "record.txt").write_text(record)
+                (folder / "vgnd.txt").write_text(record)
             return out
         monkeypatch.setattr(sim, "run", run)
     return use
@@ -649,9 +650,6 @@ def test_predicted_offset_row_cut_short_fails(cases, tmp_path, change):
         im3.predicted_offset("tt", path)
 
 
-@pytest.mark.xfail(strict=True, raises=Im3Error,
-                   reason="design/bbtia/predicted.csv holds no opt_code or null_code rows, "
-                          "so the bench without --offset stops at every corner")
 @pytest.mark.parametrize("corner", [c.name for c in SPEC.limits.corners])
 def test_predicted_offset_at_every_corner(corner):
     assert math.isfinite(im3.predicted_offset(corner))

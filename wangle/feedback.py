@@ -313,9 +313,11 @@ def write_params(rf_l: float, c_f_count: int, c_f_side: float, rref: float, path
 
 def size_feedback(spec: BbtiaSpec, unit_sizes, unit_points: list, bias_sizes, bias_points: list,
                   ota_sizes, ota_points: list, avt: dict[str, float], r_f: dict[str, float], rf_l: float,
-                  r_sense: dict[str, float], r_divide: dict[str, float], out: Path = OUT) -> None:
+                  r_sense: dict[str, float], r_divide: dict[str, float], out: Path = OUT,
+                  more=None) -> list[Network]:
     """Choose C_F for the bandwidth row at the slowest corner, write bbtia's parameter file
-    and predicted.csv into out, and print the loop's predictions."""
+    and predicted.csv into out, and print the loop's predictions. more, given the chosen
+    networks, returns further rows of predicted.csv. Return the networks."""
     corners = spec.limits.corners
     at = {c.name: {} for c in corners}
     for kind, points in (("ota", ota_points), ("unit", unit_points), ("bias", bias_points)):
@@ -332,6 +334,8 @@ def size_feedback(spec: BbtiaSpec, unit_sizes, unit_points: list, bias_sizes, bi
     count, side, (where, least) = choose_cf(make)
     networks = make(count, side)
     rows = predictions(networks, {p.corner.name: supply.array_and_bias(p) for p in bias_points}, r_divide)
+    if more is not None:
+        rows += more(networks)
     out.mkdir(parents=True, exist_ok=True)
     write_params(rf_l, count, side, bias_sizes.rref, out / "bbtia_params.spice")
     predicted.write(rows, out / "predicted.csv")
@@ -346,6 +350,7 @@ def size_feedback(spec: BbtiaSpec, unit_sizes, unit_points: list, bias_sizes, bi
         print(f"{c.name:8} {g['bw_code_0'] / 1e6:8.2f} {g['bw_code_31'] / 1e6:8.2f} {g['pm']:7.1f} "
               f"{g['pm_half_comp']:7.1f} {g['stable_max']:6.0f} {g['stable_max_half_comp']:11.0f} "
               f"{g['penalty']:10.2f} {g['psrr']:7.1f} {g['idd'] * 1e3:7.3f}")
+    return networks
 
 
 def rows_by_corner(rows: list[dict], corner: str) -> list[tuple[str, dict]]:

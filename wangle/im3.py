@@ -42,9 +42,9 @@ STATIONARY_FLOOR = 1e-5
 CHECK_SAMPLES = 400
 # how far past a rail a guarded node may go before the transient stops
 RAIL_MARGIN_V = 0.1
-# Two codes whose IM3 differ by less than this tie. The figure is the largest change of
-# a record's IM3 between the time step and half of it in make characterise.
-FLOOR_DB = 3.0
+# Two codes whose IM3 differ by less than this tie: twice the largest change of a record's
+# IM3 between the time step and half of it, 0.24 dB, at tt, ss_cold and ff_cold.
+FLOOR_DB = 0.5
 # bench nodes guarded besides the block's own
 BENCH_GUARDS = ("voutp", "voutn", "vinp", "vinn")
 
@@ -112,6 +112,9 @@ class Record:
     state: str = "measured"  # measured, unstable, not stationary
     why: str = ""
     seconds: float = 0.0
+    # the same bins of the differential VGND
+    vgnd_tones: tuple[complex, complex] = (0j, 0j)
+    vgnd_products: tuple[complex, complex] = (0j, 0j)
 
     @property
     def stable(self) -> bool:
@@ -361,7 +364,7 @@ set num_threads=1
 * without it the op can settle in a wrong state
 option rshunt=1e15
 set wr_singlescale
-shell rm -f record.txt"""]
+shell rm -f record.txt vgnd.txt"""]
     lines += _bits(code, vdd)
     lines += [
         "* each source set for the plan's amplitude at the output, from this code's gain",
@@ -385,9 +388,11 @@ shell rm -f record.txt"""]
         f"if t_end < {stop * (1 - 1e-9):.9g}",
         "  echo left the rails",
         "else",
-        "  linearize v(voutp) v(voutn)",
+        "  linearize v(voutp) v(voutn) v(vinp) v(vinn)",
         "  let vod = v(voutp) - v(voutn)",
+        "  let vgd = v(vinp) - v(vinn)",
         "  wrdata record.txt vod",
+        "  wrdata vgnd.txt vgd",
         "end",
         ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -487,6 +492,15 @@ def transient(setup: Setup, plan: Plan, code: int) -> Record:
     samples = samples[-(SAMPLES + CHECK_SAMPLES + 1):-1]
     found_record = analyse(samples, plan, code, (drive_low, drive_high))
     found_record.seconds = seconds
+    if found_record.stable:
+        vgnd = read_record(folder / "vgnd.txt", 0.0, step)
+        if len(vgnd) != total:
+            raise Im3Error(f"{folder}/vgnd.txt: {len(vgnd)} samples, expected {total}")
+        window = vgnd[-(SAMPLES + 1):-1]
+        bins = plan.bins()
+        found_record.vgnd_tones = (phasor(window, bins["tone_low"]), phasor(window, bins["tone_high"]))
+        found_record.vgnd_products = (phasor(window, bins["product_low"]),
+                                      phasor(window, bins["product_high"]))
     return found_record
 
 
@@ -604,6 +618,8 @@ def report_records(records: dict[int, Record]) -> list[str]:
             ip_low, ip_high = r.in_phase()
             lines.append(f"in_phase_low_code_{code} = {ip_low:.6g}")
             lines.append(f"in_phase_high_code_{code} = {ip_high:.6g}")
+            lines.append(f"vgnd_tone_code_{code}_v = {sum(map(abs, r.vgnd_tones)) / 2:.6g}")
+            lines.append(f"vgnd_im3_code_{code}_v = {max(map(abs, r.vgnd_products)):.6g}")
         else:
             lines.append(f"code {code}: {r.state}, {r.why}")
         lines.append(f"seconds_code_{code} = {r.seconds:.2f}")

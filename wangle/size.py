@@ -3,7 +3,7 @@ from __future__ import annotations
 import argparse
 from pathlib import Path
 
-from . import array, bias, feedback, kit, ota, passive, unit
+from . import array, bias, feedback, intermod, kit, ota, passive, unit
 from .spec import load_bbtia
 
 
@@ -24,6 +24,9 @@ def cli(argv: list[str]) -> int:
     r_f, r_sense, r_divide = r["rf"], r["sense"], r["divide"]
     bias_sizes, bias_points, avt = bias.size_bias(spec, sizes, wiring, r_f, rf_l, out.parent / "ngc_bias")
     ota_sizes, ota_points = ota.size_ota(spec, sizes, bias_points, r_f, r_sense, out.parent / "ota")
-    feedback.size_feedback(spec, sizes, points, bias_sizes, bias_points, ota_sizes, ota_points, avt, r_f,
-                           rf_l, r_sense, r_divide, out.parent / "bbtia")
+    networks = feedback.size_feedback(
+        spec, sizes, points, bias_sizes, bias_points, ota_sizes, ota_points, avt, r_f, rf_l, r_sense,
+        r_divide, out.parent / "bbtia",
+        more=lambda networks: intermod.predictions(spec, networks, sizes, points, ota_sizes, bias_points))
+    intermod.print_table(spec, networks, out.parent / "bbtia" / "predicted.csv")
     return 0
