@@ -2,6 +2,8 @@ PEX_CELLS := ngc_unit ngc_array ngc_bias
 # labels that name inner nets in the extraction without being ports: the unit's coupled
 # gates, whose wiring make wiring reads
 PEX_KEEP_ngc_unit := gp gn
+# the nets that bbtia's transients guard, labelled in its top cell
+PEX_KEEP_bbtia := $(shell tail -n +2 design/bbtia/guard.csv | cut -d, -f1)
 
 .PHONY: pex
 pex: $(PEX_CELLS:%=build/pex/%.spice)

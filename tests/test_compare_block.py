@@ -288,3 +288,94 @@ def test_noise_table_says_why_the_penalty_is_negative_only_where_it_holds(code_0
         assert last.startswith("The penalty is negative because")
     else:
         assert last.startswith("At ss_cold the schematic's density at code 0 is not above 2 times")
+
+
+IM3_LOG = """null_conductance = 29.5304
+search_start = 31.1304
+opt_code = 31
+null_code_low = 31.376
+null_code_high = 31.325
+improvement_db = 24.9388
+im3_code_0_dbc = -48.7145
+im3_code_31_dbc = -73.6533
+transients = 4
+"""
+IM3_PREDICTED = {("null_code", "tt"): 29.61, ("opt_code", "tt"): 31.21, ("improvement", "tt"): 25.0,
+                 ("opt_code_drawn", "tt"): 32.70, ("null_code_drawn", "tt"): 31.11}
+
+
+def im3_logs(tmp_path, text=IM3_LOG, corner="tt"):
+    folder = tmp_path / "im3"
+    (folder / corner).mkdir(parents=True)
+    (folder / corner / "command.log").write_text(text)
+    return folder
+
+
+def im3_predicted(**change):
+    got = {k: {"predicted": v} for k, v in IM3_PREDICTED.items()}
+    for name, v in change.items():
+        got[(name, "tt")] = {"predicted": v}
+    return got
+
+
+def test_read_im3_runs(tmp_path):
+    runs = compare.read_im3_runs(im3_logs(tmp_path), [TT])
+    assert runs["tt"]["opt_code"] == 31 and runs["tt"]["null_code_high"] == pytest.approx(31.325)
+
+
+@pytest.mark.parametrize("text,match", [
+    (IM3_LOG.replace("null_code_low = 31.376\n", ""), "no value printed for null_code_low"),
+    (IM3_LOG.replace("improvement_db = 24.9388", "improvement_db: the record at code 0 or 31 is not measured"),
+     "no value printed for improvement_db"),
+    ("", "no value printed"),
+])
+def test_read_im3_runs_refuses_a_log_without_a_figure(tmp_path, text, match):
+    with pytest.raises(sim.SimError, match=match):
+        compare.read_im3_runs(im3_logs(tmp_path, text), [TT])
+
+
+def test_read_im3_runs_of_a_missing_log(tmp_path):
+    with pytest.raises(sim.SimError, match="cannot read the im3 bench's log"):
+        compare.read_im3_runs(im3_logs(tmp_path, corner="ss_cold"), [TT])
+
+
+@pytest.mark.parametrize("opt,missed", [(31.35 + 0.99, False), (31.35 + 1.01, True),
+                                        (31.35 - 0.99, False), (31.35 - 1.01, True)])
+def test_im3_table_holds_the_optimum_within_a_code_on_either_side(tmp_path, opt, missed):
+    runs = compare.read_im3_runs(im3_logs(tmp_path), [TT])
+    text, misses = compare.im3_table([TT], im3_predicted(opt_code=opt), runs, 31.11, (29.1, 33.1), (29.5, 33.5))
+    assert any("im3 optimum at tt" in m for m in misses) is missed
+    # the invariant's figure, opt_code - M_opt
+    assert "-0.1" in text.splitlines()[4]
+
+
+@pytest.mark.parametrize("gain,missed", [(24.94 + 2.99, False), (24.94 + 3.01, True),
+                                         (24.94 - 2.99, False), (24.94 - 3.01, True)])
+def test_im3_table_holds_the_improvement_within_three_db(tmp_path, gain, missed):
+    runs = compare.read_im3_runs(im3_logs(tmp_path), [TT])
+    _, misses = compare.im3_table([TT], im3_predicted(improvement=gain), runs, 31.11, (29.1, 33.1), (29.5, 33.5))
+    assert any("im3 improvement at tt" in m for m in misses) is missed
+
+
+def test_im3_table_margins(tmp_path):
+    runs = compare.read_im3_runs(im3_logs(tmp_path), [TT])
+    text, _ = compare.im3_table([TT], im3_predicted(), runs, 31.11, (29.1, 33.1), (29.5, 33.5))
+    cells = [float(x) for x in text.splitlines()[-1].split()[1:]]
+    # opt_code 31 is 1.9 from 29.1; the null 29.53 is 0.03 above 29.5; 32.70 is 0.4 under
+    # 33.1; 31.11 is 1.61 from 29.5
+    assert cells == pytest.approx([1.9, 0.03, 0.4, 1.61], abs=0.006)
+
+
+def test_im3_table_without_a_prediction_fails(tmp_path):
+    runs = compare.read_im3_runs(im3_logs(tmp_path), [TT])
+    predicted = im3_predicted()
+    del predicted[("opt_code", "tt")]
+    with pytest.raises(sim.SimError, match="no prediction of the null, optimum and improvement"):
+        compare.im3_table([TT], predicted, runs, 31.11, (29.1, 33.1), (29.5, 33.5))
+
+
+@pytest.mark.parametrize("value,low,high,expected", [(30.0, 29.1, 33.1, 0.9), (32.5, 29.1, 33.1, 0.6),
+                                                     (29.1, 29.1, 33.1, 0.0), (29.0, 29.1, 33.1, -0.1),
+                                                     (33.2, 29.1, 33.1, -0.1)])
+def test_margin_to_the_nearer_bound(value, low, high, expected):
+    assert compare.margin(value, low, high) == pytest.approx(expected)

@@ -91,9 +91,11 @@ def test_tone_off_the_plan(tone, direction, share, passes):
     if passes:
         assert im3.analyse(samples, PLAN, 7).state == "measured"
     else:
+        # no figure: the record counts as past the null, and a row that needs it fails
         name = ("low", "high")[tone]
-        with pytest.raises(Im3Error, match=f"code 7: the {name} tone reached"):
-            im3.analyse(samples, PLAN, 7)
+        record = im3.analyse(samples, PLAN, 7)
+        assert record.state == "drive off" and not record.stable
+        assert record.why.startswith(f"the {name} tone reached")
 
 
 def settling_bound(products, tau):
@@ -653,3 +655,32 @@ def test_predicted_offset_row_cut_short_fails(cases, tmp_path, change):
 @pytest.mark.parametrize("corner", [c.name for c in SPEC.limits.corners])
 def test_predicted_offset_at_every_corner(corner):
     assert math.isfinite(im3.predicted_offset(corner))
+
+
+def test_every_guard_names_a_node_of_the_schematic(root):
+    # make netlists builds it before pytest runs
+    text = (root / "build" / "netlist" / "bbtia.spice").read_text()
+    nodes = im3.guard_nodes(text, im3.read_guards(root / "design" / "bbtia" / "guard.csv"))
+    assert nodes[:len(im3.BENCH_GUARDS)] == list(im3.BENCH_GUARDS)
+    assert len(nodes) == len(im3.BENCH_GUARDS) + 10
+    assert all(n.startswith("x1.") for n in nodes[len(im3.BENCH_GUARDS):])
+
+
+def test_the_layout_keeps_every_guard_label(root):
+    text = (root / "mk" / "pex.mk").read_text()
+    assert "PEX_KEEP_bbtia := $(shell tail -n +2 design/bbtia/guard.csv | cut -d, -f1)" in text
+
+
+def test_search_scales_the_offset_with_the_null(null_at, tmp_path):
+    null_at(15.6)
+    runs = Runs({16: -72, 17: -66, 15: -66})
+    result = im3.search(fake_setup(tmp_path), PLAN, offset=2.0, run=runs, null_predicted=31.2)
+    assert result.start == pytest.approx(16.6)
+    assert runs.codes[:2] == [16, 17]
+
+
+def test_a_record_whose_drive_is_off_counts_as_past_the_null(null_at, tmp_path):
+    null_at(20.4)
+    runs = Runs({20: -72, 21: -66, 19: "drive off"})
+    result = im3.search(fake_setup(tmp_path), PLAN, offset=0, run=runs)
+    assert result.opt_code == 20 and result.records[19].state == "drive off"

@@ -12,6 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import array, measure, sim
+from .bias import NULL_MAX, NULL_MIN
 from .device import K_B
 from .spec import load_bbtia
 
@@ -703,7 +704,82 @@ def noise_table(corners, predicted, densities, r_o: float) -> str:
     return "\n".join(lines)
 
 
-def add_bbtia_column(measured, halved, densities, path: Path = BBTIA_PREDICTED) -> None:
+IM3_BENCH = "im3"
+# what the im3 bench prints at each corner, as the table reads it
+IM3_FIGURES = ("null_conductance", "null_code_low", "null_code_high", "opt_code", "improvement_db",
+               "im3_code_0_dbc", "im3_code_31_dbc", "transients")
+# predicted - simulated beyond these is a listed miss: the optimum in codes against the
+# in-phase nulls' mean, and the improvement in dB
+OPT_TOLERANCE = 1.0
+IMPROVEMENT_TOLERANCE = 3.0
+
+
+def read_im3_runs(folder: Path, corners) -> dict[str, dict[str, float]]:
+    """Corner -> the im3 bench's figures, from each corner's folder/CORNER/command.log."""
+    out = {}
+    for c in corners:
+        log = folder / c.name / "command.log"
+        try:
+            text = log.read_text()
+        except OSError as exc:
+            raise sim.SimError(f"{log}: cannot read the im3 bench's log: {exc.strerror}") from exc
+        out[c.name] = dict(zip(IM3_FIGURES, sim.need(sim.values(text), IM3_FIGURES, str(log))))
+    return out
+
+
+def im3_table(corners, predicted, runs, m_opt: float, code_bounds, null_bounds) -> tuple[str, list[str]]:
+    """The predicted null, optimum and improvement beside the im3 bench's, the error in
+    codes, the invariant's figure opt_code - M_opt, and each corner's margins."""
+    misses = []
+    lines = [f"\nim3 (codes, dB): the predicted conductance null and IM3 optimum beside the im3 bench's "
+             f"conductance null, in-phase nulls of the lower and upper products and opt_code; the "
+             f"error is the predicted optimum less the in-phase nulls' mean, held within "
+             f"{OPT_TOLERANCE:g} code, and the improvement within {IMPROVEMENT_TOLERANCE:g} dB",
+             f"{'':8} {'null':>15} {'optimum':>31} {'opt_code':>9} {'improvement':>17}",
+             f"{'corner':8} {'pred':>7} {'sim':>7} {'pred':>7} {'low':>7} {'high':>7} {'error':>7} "
+             f"{'sim':>4} {'-M_opt':>5} {'pred':>8} {'sim':>8}"]
+    for c in corners:
+        got = {f: predicted.get((f, c.name)) for f in ("null_code", "opt_code", "improvement")}
+        if any(v is None for v in got.values()) or c.name not in runs:
+            raise sim.SimError(f"bbtia im3 at {c.name}: no " + (
+                "im3 run" if c.name not in runs else "prediction of the null, optimum and improvement"))
+        p = {f: v["predicted"] for f, v in got.items()}
+        r = runs[c.name]
+        centre = (r["null_code_low"] + r["null_code_high"]) / 2
+        error = p["opt_code"] - centre
+        lines.append(f"{c.name:8} {p['null_code']:7.2f} {r['null_conductance']:7.2f} {p['opt_code']:7.2f} "
+                     f"{r['null_code_low']:7.2f} {r['null_code_high']:7.2f} {error:+7.2f} "
+                     f"{r['opt_code']:4.0f} {r['opt_code'] - m_opt:+5.1f} {p['improvement']:8.2f} "
+                     f"{r['improvement_db']:8.2f}")
+        if abs(error) > OPT_TOLERANCE:
+            misses.append(f"im3 optimum at {c.name}: predicted - in-phase nulls' mean = {error:+.2f} codes, "
+                          f"beyond {OPT_TOLERANCE:g}")
+        if abs(p["improvement"] - r["improvement_db"]) > IMPROVEMENT_TOLERANCE:
+            misses.append(f"im3 improvement at {c.name}: predicted - schematic = "
+                          f"{p['improvement'] - r['improvement_db']:+.2f} dB, beyond {IMPROVEMENT_TOLERANCE:g}")
+    lines.append(f"\nmargins (codes) of the optimum to im3_code {code_bounds[0]:g} to {code_bounds[1]:g} and of "
+                 f"the null to null_mismatch {null_bounds[0]:g} to {null_bounds[1]:g}, negative outside: on the "
+                 "schematic by the im3 bench, and predicted for the drawn block, whose g_u has the gates' wiring")
+    lines.append(f"{'':8} {'schematic':>17} {'drawn, predicted':>17}")
+    lines.append(f"{'corner':8} {'optimum':>8} {'null':>8} {'optimum':>8} {'null':>8}")
+    for c in corners:
+        r = runs[c.name]
+        drawn = {f: predicted.get((f, c.name)) for f in ("opt_code_drawn", "null_code_drawn")}
+        if any(v is None for v in drawn.values()):
+            raise sim.SimError(f"bbtia im3 at {c.name}: no prediction of the drawn block's null and optimum")
+        cells = [margin(r["opt_code"], *code_bounds), margin(r["null_conductance"], *null_bounds),
+                 margin(drawn["opt_code_drawn"]["predicted"], *code_bounds),
+                 margin(drawn["null_code_drawn"]["predicted"], *null_bounds)]
+        lines.append(f"{c.name:8} " + " ".join(f"{v:8.2f}" for v in cells))
+    return "\n".join(lines), misses
+
+
+def margin(value: float, low: float, high: float) -> float:
+    """The least distance from value to its bounds, negative outside them."""
+    return min(value - low, high - value)
+
+
+def add_bbtia_column(measured, halved, densities, path: Path = BBTIA_PREDICTED, im3_runs=None) -> None:
     """The schematic's figures beside bbtia's predictions, in the predictions' units."""
     rows = {fig: (row, scale) for row, fig, scale, *_ in ROWS}
 
@@ -712,11 +788,25 @@ def add_bbtia_column(measured, halved, densities, path: Path = BBTIA_PREDICTED) 
             return f"{halved[r['corner']]:.6g}"
         if r["figure"] in NOISE_FIGURES:
             return f"{densities[r['corner']][r['figure']]:.6g}"
+        if im3_runs is not None and r["figure"] in IM3_COLUMNS:
+            run = im3_runs[r["corner"]]
+            return f"{IM3_COLUMNS[r['figure']](run):.6g}"
         if r["figure"] in rows:
             row, scale = rows[r["figure"]]
             return f"{measured[(row, r['corner'])] / scale:.6g}"
         return ""
     fill_columns(path, ["schematic"], value)
+
+
+# predicted.csv's two-tone figures and the im3 bench's figures that stand beside them
+IM3_COLUMNS = {
+    "null_code": lambda r: r["null_conductance"],
+    "opt_code": lambda r: (r["null_code_low"] + r["null_code_high"]) / 2,
+    "best_code": lambda r: r["opt_code"],
+    "im3_code_0": lambda r: r["im3_code_0_dbc"],
+    "im3_code_31": lambda r: r["im3_code_31_dbc"],
+    "improvement": lambda r: r["improvement_db"],
+}
 
 
 def bbtia_cli(spec, workers: int, out: Path, values: Path = VALUES) -> int:
@@ -747,7 +837,16 @@ def bbtia_cli(spec, workers: int, out: Path, values: Path = VALUES) -> int:
     text, _ = bbtia_table(corners, predicted, measured, halved)
     densities = noise_runs(corners)
     text += "\n" + noise_table(corners, predicted, densities, spec.r_o_ohm)
-    add_bbtia_column(measured, halved, densities)
+    im3_runs = read_im3_runs(values.parent / IM3_BENCH, corners)
+    code_row = limits["im3_code"]
+    im3_text, im3_misses = im3_table(corners, predicted, im3_runs, spec.m_opt,
+                                     (code_row["min"], code_row["max"]), (NULL_MIN, NULL_MAX))
+    text += "\n" + im3_text
+    if im3_misses:
+        text += "\n\nmisses:\n" + "\n".join("  " + m for m in im3_misses)
+    else:
+        text += "\n\nevery two-tone figure held within its tolerance at every corner"
+    add_bbtia_column(measured, halved, densities, im3_runs=im3_runs)
     if extra:
         text += "\n\nmeasured by signoff sim, not by signoff run: " + ", ".join(extra)
     print("\nbbtia" + text)
@@ -762,5 +861,6 @@ def bbtia_cli(spec, workers: int, out: Path, values: Path = VALUES) -> int:
         "tian bench on that netlist. A figure outside its tolerance is a listed miss and does "
         "not fail the command. The noise bench's densities at codes 0 and 31 come from "
         "`signoff sim` of that bench at every corner, since the run keeps only their ratio, and "
-        "stand beside R_O's own density.\n\n```" + text + "\n```\n")
+        "stand beside R_O's own density. The two-tone figures come from the im3 bench's log at "
+        "every corner of the same run.\n\n```" + text + "\n```\n")
     return 0

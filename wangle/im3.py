@@ -109,7 +109,7 @@ class Record:
     tones: tuple[complex, complex] = (0j, 0j)
     products: tuple[complex, complex] = (0j, 0j)
     drive_v: tuple[float, float] = (0.0, 0.0)
-    state: str = "measured"  # measured, unstable, not stationary
+    state: str = "measured"  # measured, unstable, not stationary, drive off
     why: str = ""
     seconds: float = 0.0
     # the same bins of the differential VGND
@@ -140,38 +140,42 @@ class Record:
                 (self.products[1] * high.conjugate() / abs(high)).real / carrier)
 
 
-def analyse(samples, plan: Plan, code: int, drive=(0.0, 0.0)) -> Record:
+def analyse(samples, plan: Plan, code: int, drive=(0.0, 0.0), scale: int = 1) -> Record:
     """Tones and products of one period of the spacing, with a check that they hold still.
 
-    samples holds CHECK_SAMPLES before the record and then SAMPLES of the record.
+    samples holds CHECK_SAMPLES before the record and then SAMPLES of the record, each
+    times scale, the time step's divisor.
     """
-    if len(samples) != SAMPLES + CHECK_SAMPLES:
-        raise Im3Error(f"code {code}: {len(samples)} samples, expected "
-                       f"{SAMPLES + CHECK_SAMPLES}")
+    size, check = SAMPLES * scale, CHECK_SAMPLES * scale
+    if len(samples) != size + check:
+        raise Im3Error(f"code {code}: {len(samples)} samples, expected {size + check}")
     if not all(math.isfinite(x) for x in samples):
         raise Im3Error(f"code {code}: a sample is not a number")
-    record = samples[CHECK_SAMPLES:]
-    early = samples[:SAMPLES]
+    record = samples[check:]
+    early = samples[:size]
     bins = plan.bins()
     found = {}
     for name in ("tone_low", "tone_high", "product_low", "product_high"):
         k = bins[name]
         late = phasor(record, k)
         # the earlier window's phasor turned to the record's start
-        before = phasor(early, k) * cmath.exp(2j * math.pi * k * CHECK_SAMPLES / SAMPLES)
+        before = phasor(early, k) * cmath.exp(2j * math.pi * k * check / size)
         found[name] = late
         moved = abs(late - before)
         if moved > max(STATIONARY_SHARE * abs(late), STATIONARY_FLOOR * plan.amp_v):
             return Record(code, drive_v=tuple(drive), state="not stationary",
                           why=f"the {name.replace('_', ' ')} moved by {moved:.3g} V in "
-                              f"{CHECK_SAMPLES} samples, against {abs(late):.3g} V")
+                              f"{check} samples, against {abs(late):.3g} V")
     tones = (found["tone_low"], found["tone_high"])
     products = (found["product_low"], found["product_high"])
     result = Record(code, tones, products, tuple(drive))
+    # a block whose large-signal gain strays from its ac gain is past the null or near
+    # its edge of stability, and its record is no figure
     for name, tone in zip(("low", "high"), tones):
         if abs(abs(tone) / plan.amp_v - 1) > TONE_TOLERANCE:
-            raise Im3Error(f"code {code}: the {name} tone reached {abs(tone):.4f} V, more "
-                           f"than {TONE_TOLERANCE:.0%} from {plan.amp_v:g} V")
+            return Record(code, drive_v=tuple(drive), state="drive off",
+                          why=f"the {name} tone reached {abs(tone):.4f} V, more than "
+                              f"{TONE_TOLERANCE:.0%} from {plan.amp_v:g} V")
     return result
 
 
@@ -339,11 +343,11 @@ def envelope(points: int = 16) -> str:
     return " ".join(pairs)
 
 
-def transient_deck(setup: str, plan: Plan, vdd: float, code: int, nodes) -> str:
+def transient_deck(setup: str, plan: Plan, vdd: float, code: int, nodes, scale: int = 1) -> str:
     period = 1 / plan.spacing_hz
-    step = period / SAMPLES
+    step = period / (SAMPLES * scale)
     stop = SETTLE_S + period
-    if SETTLE_S <= CHECK_SAMPLES * step:
+    if SETTLE_S <= CHECK_SAMPLES * scale * step:
         raise Im3Error("the settling time is shorter than the stationarity check")
     lines = [_top(setup, plan) + f"""Rref rref 0 {{rref}}
 Vs1 vs1 0 dc 0 ac 1 sin(0 0 {plan.f1_hz:.9g})
@@ -462,12 +466,12 @@ def null_estimate(ys: dict[int, float], low: int = 0, high: int = 31) -> float:
     return low + (high - low) * g0 / (g0 - g1)
 
 
-def transient(setup: Setup, plan: Plan, code: int) -> Record:
+def transient(setup: Setup, plan: Plan, code: int, scale: int = 1) -> Record:
     if not 0 <= code <= TRAN_CODE_MAX:
         raise Im3Error(f"code {code} is outside 0 to {TRAN_CODE_MAX}")
     nodes = setup.guards
-    folder = setup.folder / f"code_{code}"
-    deck = transient_deck(setup.text(), plan, setup.corner.vdd, code, nodes)
+    folder = setup.folder / (f"code_{code}" if scale == 1 else f"code_{code}_step_over_{scale}")
+    deck = transient_deck(setup.text(), plan, setup.corner.vdd, code, nodes, scale)
     begin = time.monotonic()
     out = sim.run(deck, folder, "transient")
     seconds = time.monotonic() - begin
@@ -475,7 +479,8 @@ def transient(setup: Setup, plan: Plan, code: int) -> Record:
     where = f"{folder}/transient.log"
     drive_low, drive_high, t_end = sim.need(found, ["drive_low", "drive_high", "t_end"], where)
     period = 1 / plan.spacing_hz
-    step = period / SAMPLES
+    size, check = SAMPLES * scale, CHECK_SAMPLES * scale
+    step = period / size
     stop = SETTLE_S + period
     if "left the rails" in out:
         if t_end >= stop * (1 - 1e-9):
@@ -489,14 +494,14 @@ def transient(setup: Setup, plan: Plan, code: int) -> Record:
     total = round(stop / step) + 1
     if len(samples) != total:
         raise Im3Error(f"{folder}/record.txt: {len(samples)} samples, expected {total}")
-    samples = samples[-(SAMPLES + CHECK_SAMPLES + 1):-1]
-    found_record = analyse(samples, plan, code, (drive_low, drive_high))
+    samples = samples[-(size + check + 1):-1]
+    found_record = analyse(samples, plan, code, (drive_low, drive_high), scale)
     found_record.seconds = seconds
     if found_record.stable:
         vgnd = read_record(folder / "vgnd.txt", 0.0, step)
         if len(vgnd) != total:
             raise Im3Error(f"{folder}/vgnd.txt: {len(vgnd)} samples, expected {total}")
-        window = vgnd[-(SAMPLES + 1):-1]
+        window = vgnd[-(size + 1):-1]
         bins = plan.bins()
         found_record.vgnd_tones = (phasor(window, bins["tone_low"]), phasor(window, bins["tone_high"]))
         found_record.vgnd_products = (phasor(window, bins["product_low"]),
@@ -568,13 +573,20 @@ class Result:
 
 
 def search(setup: Setup, plan: Plan, offset: float, floor_db: float = FLOOR_DB,
-           run=transient, records: dict | None = None) -> Result:
+           run=transient, records: dict | None = None, null_predicted: float | None = None
+           ) -> Result:
     """Codes 0 and 31 for im3_gain, and the optimum found from the conductance null plus
     the predicted offset, at most TRANSIENTS_MAX transients in all. records, when given,
-    collects each transient as it ends, so that a search that fails can still show them."""
+    collects each transient as it ends, so that a search that fails can still show them.
+
+    With null_predicted, the offset is scaled by the measured null over it: the array's
+    cubic and its conductance step scale together with the units' size, so the offset in
+    codes goes as the null does (half of it with every unit device twice as wide)."""
     ys = admittance(setup, plan, GAIN_CODES)
     conductance = {c: (v["y1"].real + v["y2"].real) / 2 for c, v in ys.items()}
     null = null_estimate(conductance, *GAIN_CODES)
+    if null_predicted is not None:
+        offset *= null / null_predicted
     start = null + offset
     records = {} if records is None else records
 
@@ -648,8 +660,43 @@ def report(result: Result) -> list[str]:
     return lines
 
 
+# the improvement at the step and at half of it must agree within this
+AGREE_DB = 1.0
+
+
+def accuracy(setup: Setup, plan: Plan, result: Result) -> tuple[list[str], bool]:
+    """Code 0 and opt_code again at half the time step: each record's IM3 at both steps and
+    the change, and whether the improvement agrees within AGREE_DB."""
+    lines, changes = [], {}
+    for code in sorted({0, result.opt_code}):
+        first = result.records[code]
+        half = transient(setup, plan, code, scale=2)
+        if not (first.stable and half.stable):
+            raise Im3Error(f"code {code}: a record at the step or half of it is not measured")
+        change = half.im3_dbc - first.im3_dbc
+        changes[code] = (first.im3_dbc, half.im3_dbc)
+        lines.append(f"im3_code_{code}_half_step_dbc = {half.im3_dbc:.4f}")
+        lines.append(f"im3_code_{code}_change_db = {change:.4f}")
+        lines.append(f"seconds_code_{code}_half_step = {half.seconds:.2f}")
+    gain = changes[0][0] - changes[result.opt_code][0]
+    gain_half = changes[0][1] - changes[result.opt_code][1]
+    lines.append(f"gain_opt_db = {gain:.4f}")
+    lines.append(f"gain_opt_half_step_db = {gain_half:.4f}")
+    agree = abs(gain_half - gain) <= AGREE_DB
+    if not agree:
+        lines.append(f"code 0 over opt_code changes by {gain_half - gain:.2f} dB at half the step, "
+                     f"more than {AGREE_DB:g} dB: the step must be shortened")
+    return lines, agree
+
+
 def predicted_offset(corner: str, path: Path = PREDICTED) -> float:
     """The tool's predicted IM3 optimum less its predicted conductance null."""
+    null, opt = predicted_codes(corner, path)
+    return opt - null
+
+
+def predicted_codes(corner: str, path: Path = PREDICTED) -> tuple[float, float]:
+    """The tool's predicted conductance null and IM3 optimum."""
     try:
         rows = [r for r in csv.reader(path.open()) if r and not r[0].startswith("#")]
     except OSError as exc:
@@ -666,7 +713,7 @@ def predicted_offset(corner: str, path: Path = PREDICTED) -> float:
     missing = {"opt_code", "null_code"} - set(values)
     if missing:
         raise Im3Error(f"{path}: no predicted {' or '.join(sorted(missing))} at {corner}")
-    return values["opt_code"] - values["null_code"]
+    return values["null_code"], values["opt_code"]
 
 
 def _signoff_setup() -> Setup:
@@ -691,6 +738,8 @@ def cli(argv: list[str] | None = None) -> int:
     ap.add_argument("--out", default=str(ROOT / "build" / "im3"))
     ap.add_argument("--offset", type=float, help="the optimum's offset from the null, "
                     "in codes, in place of the predicted one")
+    ap.add_argument("--accuracy", action="store_true",
+                    help="run code 0 and opt_code again at half the time step")
     args = ap.parse_args(argv)
     spec = load_bbtia(args.spec)
     plan = plan_of(spec)
@@ -702,16 +751,25 @@ def cli(argv: list[str] | None = None) -> int:
     else:
         setup = _signoff_setup()
     setup.guards = guard_nodes(setup.netlist.read_text(), read_guards())
-    offset = args.offset if args.offset is not None else predicted_offset(setup.corner.name)
+    if args.offset is not None:
+        offset, null_predicted = args.offset, None
+    else:
+        null_predicted, opt_predicted = predicted_codes(setup.corner.name)
+        offset = opt_predicted - null_predicted
     records: dict[int, Record] = {}
     try:
-        result = search(setup, plan, offset, records=records)
+        result = search(setup, plan, offset, records=records, null_predicted=null_predicted)
     except Im3Error:
         for line in report_records(records):
             print(line.replace(" = ", ": "), flush=True)
         raise
     for line in report(result):
         print(line, flush=True)
+    if args.accuracy:
+        lines, agree = accuracy(setup, plan, result)
+        for line in lines:
+            print(line, flush=True)
+        return 0 if agree else 1
     return 0
 
 
