@@ -133,14 +133,10 @@ def test_crossing_without_a_sign_change_fails(values):
         intermod.crossing(values)
 
 
-@pytest.mark.xfail(strict=True, reason="crossing returns a zero at a code only when a code "
-                   "follows it, so a zero at the last code raises IntermodError")
 def test_crossing_at_a_zero_on_the_last_code():
     assert intermod.crossing([-2.0, -1.0, 0.0]) == 2.0
 
 
-@pytest.mark.xfail(strict=True, reason="crossing never checks its values: a NaN past the "
-                   "first sign change is passed over and the crossing returned")
 def test_crossing_with_a_nan_fails():
     with pytest.raises(IntermodError):
         intermod.crossing([-1.0, 1.0, math.nan])
@@ -290,32 +286,21 @@ def test_output_stage_refuses_a_bad_currents_file(monkeypatch, tmp_path, text, m
         stage(monkeypatch, tmp_path, text)
 
 
-@pytest.mark.xfail(strict=True, raises=ValueError, reason="output_stage converts each word "
-                   "with float() outside any try, so a word that is not a number escapes as "
-                   "ValueError instead of IntermodError")
 def test_output_stage_refuses_a_word_that_is_not_a_number(monkeypatch, tmp_path):
     with pytest.raises(IntermodError):
         stage(monkeypatch, tmp_path, garble(GOOD, 1000, " 6.7e-06 1.0e-04 x2.0e-04\n"))
 
 
-@pytest.mark.xfail(strict=True, reason="output_stage takes nan as a current and returns nan "
-                   "phasors without an error")
 def test_output_stage_refuses_a_nan_current(monkeypatch, tmp_path):
     with pytest.raises(IntermodError):
         stage(monkeypatch, tmp_path, garble(GOOD, 1000, " 6.7e-06 nan 2.0e-04\n"))
 
 
-@pytest.mark.xfail(strict=True, reason="output_stage never checks the time column against "
-                   "the run's grid, so samples at twice the step give a wrong spectrum "
-                   "without an error")
 def test_output_stage_refuses_samples_off_its_grid(monkeypatch, tmp_path):
     with pytest.raises(IntermodError):
         stage(monkeypatch, tmp_path, currents_text(cubic_current(0.02), step=2 * STEP))
 
 
-@pytest.mark.xfail(strict=True, reason="output_stage does not check that the tones are whole "
-                   "multiples of their spacing: at 2.0 and 2.15 MHz (13.33 and 14.33 spacings) "
-                   "it reads 2 f1 - f2 from bin 12 without an error")
 def test_output_stage_refuses_tones_off_the_spacings_grid(monkeypatch, tmp_path):
     with pytest.raises(IntermodError):
         stage(monkeypatch, tmp_path, GOOD, f1=2.0e6, f2=2.15e6)
@@ -331,8 +316,6 @@ def test_margin(value, least):
     assert intermod.margin(value, 29.5, 33.5) == pytest.approx(least, abs=1e-9)
 
 
-@pytest.mark.xfail(strict=True, reason="margin returns nan for a nan value, which no "
-                   "comparison with a bound catches")
 def test_margin_of_nan_fails():
     with pytest.raises(IntermodError):
         intermod.margin(math.nan, 29.5, 33.5)

@@ -110,6 +110,10 @@ def output_stage(n: Network, ota_sizes, t: Tones, f1: float, f2: float, folder: 
     ngspice transient of the two devices alone: the channel-length modulation of these
     short devices under the output's swing is beyond a cubic of the tables' 0.3 V grid."""
     corner, o, s = n.corner, n.ota, ota_sizes
+    for f in (f1, f2):
+        k = f / (f2 - f1)
+        if abs(k - round(k)) > 1e-6:
+            raise IntermodError(f"the tone at {f:g} Hz is not a whole multiple of the spacing")
     vdd, vcm = corner.vdd, corner.vdd / 2
     vgs = device.op(device.NFET, corner, s.outn.l, vcm, 0.0, id_a_um=o.i_q / s.outn.width).vgs_v
     va = (t.low[1], t.high[1])
@@ -141,13 +145,19 @@ wrdata currents.txt i(vn) i(vp)
     except OSError as exc:
         raise IntermodError(f"{path}: cannot read: {exc.strerror}") from exc
     for line in text.splitlines():
-        words = line.split()
-        if len(words) != 3:
+        try:
+            row = [float(w) for w in line.split()]
+        except ValueError:
+            row = []
+        if len(row) != 3 or not all(math.isfinite(x) for x in row):
             raise IntermodError(f"{path}: expected time and two currents, got {line!r}")
-        rows.append([float(w) for w in words])
+        rows.append(row)
     if len(rows) < SAMPLES:
         raise IntermodError(f"{path}: {len(rows)} samples, expected {SAMPLES}")
     rows = np.array(rows[:SAMPLES])
+    grid = period + np.arange(SAMPLES) * step
+    if np.max(np.abs(rows[:, 0] - grid)) > 1e-3 * step:
+        raise IntermodError(f"{path}: a sample is off the record's time grid")
     # current leaving the output: into the nfet's drain, less what the pfet sends in
     leave = rows[:, 1] - rows[:, 2]
     k = np.arange(SAMPLES)
@@ -177,12 +187,13 @@ class Prediction:
 
 def crossing(values: list[float]) -> float:
     """The first code where a figure sampled at every code changes sign, linear between."""
-    for c in range(len(values) - 1):
-        a, b = values[c], values[c + 1]
+    if not all(math.isfinite(v) for v in values):
+        raise IntermodError("the predicted in-phase IM3 is not a number at some code")
+    for c, a in enumerate(values):
         if a == 0:
             return float(c)
-        if a * b < 0:
-            return c + a / (a - b)
+        if c + 1 < len(values) and a * values[c + 1] < 0:
+            return c + a / (a - values[c + 1])
     raise IntermodError("the predicted in-phase IM3 keeps its sign over the codes")
 
 
@@ -254,6 +265,8 @@ def predictions(spec: BbtiaSpec, networks: list[Network], unit_sizes, unit_point
 
 def margin(value: float, low: float, high: float) -> float:
     """The least distance from value to its bounds, negative outside them."""
+    if not all(math.isfinite(x) for x in (value, low, high)) or low > high:
+        raise IntermodError(f"no margin of {value} to {low} and {high}")
     return min(value - low, high - value)
 
 
