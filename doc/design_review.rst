@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table holds each finding of the design review of the plan, DR-1 to DR-17 and DR-23,
+This table holds each finding of the design review of the plan, DR-1 to DR-20 and DR-23,
 with the case that fails, its severity, the fix the plan took and the test or run that
 covers it in the project today. Sections named in the fix column are those of the
 architecture document. Runs are named by their make target and the date of the run whose
@@ -123,8 +123,18 @@ Findings
      - The patch doubles every device of ngc_unit. im3 is a command bench that bisects on
        the sign of the in-phase IM3 over codes 0 to 63 and counts an unstable probe as
        past the null (5, 11).
-     - Open. No issue holds the fault or the im3 bench yet, and the fault stands on the
-       pending row ``wangle:fault:unit_cell_double_width``.
+     - ``tests/faults/unit_cell_double_width.patch`` doubles every transistor's width in
+       ``design/ngc_unit/ngc_unit_params.spice``, which the schematic and the layout both
+       read, and is entered with ``fails = "spec:im3_code"`` and built by ``make netlists
+       layout pex``. ``tests/test_faults.py`` holds the doubled sizes and extracts the
+       faulted unit with Magic at the doubled widths. The faulted cells stay clean in
+       DRC, LVS and pex, and the faulted array's extracted null at tt is 15.78 (run of
+       2026-12-20). The im3 bench (``wangle/im3.py``) searches by widening from the
+       conductance null rather than bisecting over 0 to 63, and counts an unstable, not
+       stationary or off-drive record as past the null. On the faulted schematic the search
+       lands at 16, 15, 17, 16, 16 and 15 at tt, ss_cold, ss_hot, ff_cold, sf and fs, in 5
+       or 6 transients (``wangle im3 --netlist``, run of 2026-12-20), and ``signoff run``
+       catches the fault at every corner.
    * - DR-7 CI budget
      - At about 10 s a process to load the kit's models and 47 to 62 s for a 12 us
        transient of a 330-device stand-in, the plan's runs came to about 110 minutes on
@@ -219,8 +229,13 @@ Findings
      - The null is estimated from an AC run of the conductance at VGND at codes 0 and
        31, transients run only beside it and stop when an output leaves the rails, and a
        known-answer case has code 31 unstable and the null at 15.6 (5).
-     - Open. No issue holds the im3 bench or the unit-cell fault yet (pending rows
-       ``rxtile:spec:im3_code`` and ``wangle:fault:unit_cell_double_width``).
+     - The bench estimates the null from an AC run of the admittance at VGND at codes 0
+       and 31 and starts beside it. ``tests/test_im3.py`` runs the search on a stand-in of
+       ideal elements (``tests/cases/im3/standin.spice``) whose null is 15.6 and whose
+       code 31 leaves the rails. It prints 15 or 16, records code 31 as unstable and prints
+       no improvement. Under the unit-cell fault, code 31's tones stray 12 to 35% from
+       0.4 V at five corners and its record does not hold still at ff_cold, and each is
+       recorded as no figure.
    * - DR-14 mismatch of a merged device
      - The kit's MOS mismatch scales with ``mult``, not ``m``. At m = 96 a W 3.27 um,
        L 1 um nfet shows 6.6% relative sigma of drain current over 15 fixed seeds at tt,
@@ -246,8 +261,8 @@ Findings
      - The fault runs at six corners and is costed so, merged netlists make a transient
        seconds long, and the budget is a table of every part, 57 of 60 minutes (12).
      - The merged netlists make a 12 us transient of the array take about 10 s on one core
-       (DR-10). Open for the fault and the im3 bench, which no issue holds yet (pending rows
-       ``wangle:fault:unit_cell_double_width`` and ``rxtile:spec:im3_code``).
+       (DR-10). The fault runs at six corners in ``signoff run``, with the clean search's
+       cost in the costs table below.
    * - DR-16 the timing probe's bias
      - ``benches/probe_array_tran.sp`` holds the bias with the g_u bench's ideal servos
        of gain 1e4, which run away in a transient (vbg at -279 V after 1 us on the merged
@@ -259,7 +274,12 @@ Findings
        servos' operating point, and ``python -m wangle.probe`` stops a transient when a
        guarded node passes 0.1 V beyond a rail, then fails naming the condition. Tests in
        ``tests/test_probe.py`` drive ideal decks just past and just inside each rail. With
-       the hold taken out, the real bench fails at about 29 ns (vbp below -0.1 V).
+       the hold taken out, the real bench fails at about 29 ns (vbp below -0.1 V). The im3
+       bench biases from ``ngc_bias`` and the bench's rref, stops a transient when an
+       output, a virtual ground, a bias line or a group's coupled gate passes 0.1 V
+       beyond a rail, and saves every point from time 0, since ngspice checks a stop
+       condition only at saved points. It records such a run as unstable, never as a
+       figure (tests in ``tests/test_im3.py``).
    * - DR-17 schematic-level IM3
      - Only the extraction was merged. 63 flat unit instances in the schematic cost about
        17 minutes a transient, and six instances with a subcircuit ``m`` give each group
@@ -271,6 +291,55 @@ Findings
        ``units`` 1 to 32. ``wangle netlist`` writes each as a subcircuit whose counts are the
        group's (ngc_unit_32 holds pair_m = 96), and signoff's lvs matches it to the layout.
        The array probe runs 12 us on the schematic netlist in 7.4 to 8.0 s on one core.
+   * - DR-18 the IM3 optimum above the conductance null
+     - A two-tone probe of the bbtia schematic put the lowest IM3 1.5 to 2 codes above the
+       array's null measured at VGND. With the extracted nulls of 31.08 to 32.17 the same
+       offset puts the optimum at 32.6 to 34, outside im3_code's 33.1 at ss_cold.
+     - blocks sign-off
+     - The bench prints the optimum, the in-phase nulls of both products and the
+       conductance null. The cause is found, the tool predicts the optimum, and the design
+       is centred on it. null_mismatch keeps its limits (5).
+     - Found: the cause is the array's own third-order current, which the loop sends
+       through R_F, against the amplifier's distortion driven through the net conductance
+       at VGND (the im3 bench's description, section on the optimum). With the array
+       replaced by a linear conductance the in-phase IM3 at tt changes sign at 29.52, on
+       the conductance null of 29.53. ``wangle size`` predicts the optimum at every corner
+       (``wangle/intermod.py``), 0.77 below to 1.30 codes above the schematic's in-phase
+       nulls (table below). The two products null within 0.1 code of each other at 0.4 V
+       and at 0.2 V a tone. Open for the centring: the tool predicts the drawn block's
+       optimum at 35.37 at ff_cold and 34.58 at sf. rref can lower the extracted null by
+       about 0.75 code before fs's lowest mismatch sample leaves null_mismatch, and a faster
+       amplifier (GBW 350 MHz) moves the predicted ff_cold optimum only to 34.99 while the
+       phase margin falls to 49.7 deg. The array's pair must be made more linear, which
+       redraws ngc_unit (pending row ``rxtile:spec:im3_code``).
+   * - DR-19 guards named as the extraction drops them
+     - The im3 transients guard bias and gate nodes by their schematic names, and the
+       extraction erases every label of bbtia that is not a port, so the guard would void
+       the run or guard nothing under the unit-cell fault.
+     - blocks sign-off
+     - One list of guarded nets shared by the bench and the layout, kept as net names by
+       the extraction, and the bench refuses a guard absent from its netlist (5, 7).
+     - ``design/bbtia/guard.csv`` holds each guarded net's layout label and schematic path.
+       ``mk/pex.mk`` keeps those labels for bbtia (``PEX_KEEP_bbtia``), and ``make pex``
+       already fails on a kept label that a layout lacks. The bench takes a net by label
+       or by path and refuses one that the netlist lacks (tests in ``tests/test_im3.py`` on
+       an extracted-style and a schematic-style netlist, and on the built schematic). Open
+       for the labels themselves, which come with bbtia's layout.
+   * - DR-20 the floor decides the optimum
+     - Codes 31 and 32 differed by 0.2 dB at tt while code 31 moved 2.7 dB between 2 and
+       1 ns steps, so the extracted opt_code near 33.1 would be the integration floor's
+       choice.
+     - blocks sign-off
+     - The tool predicts the optimum and the search starts there. Two codes within the
+       measured floor report the one farther from M_opt. The half-step run is
+       characterisation. The null's spread is narrowed or the offset's cause removed (5).
+     - The records move far less than the probe's. The tones rise on a raised cosine, so
+       no slow high-pass keeps a switch-on tail, and half the step moves a record's IM3 by
+       0.02 dB at tt and 0.005 dB at ss_cold (``make characterise``, run of 2026-12-20)
+       and by 0.18 to 0.24 dB at ff_cold (the same runs outside the target). The floor is 0.5 dB, and
+       the tie rule reports ss_cold's 33 over 32, which differ by 0.004 dB. Tests hold two
+       codes just inside and just past the floor on either side of each row limit. Open for
+       the centring (DR-18).
    * - DR-23 C_F within the kit's generator
      - The tool picked one 50 x 50 um cap_mim_m3_1 a side for C_F, and the kit's Magic
        generator draws at most 30 um a side, so C_F as sized cannot be drawn.
@@ -288,6 +357,93 @@ Findings
        corners after the change, 9.77 to 17.87 MHz and 51.56 to 55.58 deg (``signoff
        run``, run of 2026-12-20). Open for the drawn capacitor, which comes with bbtia's
        layout.
+
+The IM3 optimum by corner
+-------------------------
+
+The schematic's figures come from the im3 bench in ``signoff run`` (run of 2026-12-20).
+The extracted null is the nominal run of ``make null`` and its margin the least of the 60
+mismatch samples' distances to null_mismatch's 29.5 and 33.5 (run of 2026-12-20). The
+offset is the in-phase nulls' mean less the conductance null, and the predicted one
+``wangle size``'s. The optimum's margins are to im3_code's 29.1 and 33.1, on the schematic
+by opt_code and for the drawn block by the tool's prediction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - null, extracted
+     - null, schematic
+     - in-phase nulls
+     - offset
+     - predicted offset
+     - opt_code
+     - optimum's margin, schematic
+     - optimum's margin, drawn, predicted
+     - null's margin, extracted
+   * - tt
+     - 31.37
+     - 29.53
+     - 31.38, 31.33
+     - 1.82
+     - 1.60
+     - 31
+     - 1.9
+     - 0.40
+     - 0.99
+   * - ss_cold
+     - 31.98
+     - 30.56
+     - 32.52, 32.44
+     - 1.92
+     - 1.99
+     - 33
+     - 0.1
+     - 0.31
+     - -1.88
+   * - ss_hot
+     - 31.92
+     - 30.42
+     - 31.69, 31.66
+     - 1.26
+     - 0.86
+     - 32
+     - 1.1
+     - 1.59
+     - 0.68
+   * - ff_cold
+     - 31.78
+     - 29.36
+     - 33.08, 32.99
+     - 3.67
+     - 3.63
+     - 33
+     - 0.1
+     - -2.27
+     - 0.70
+   * - sf
+     - 31.88
+     - 30.00
+     - 32.26, 32.22
+     - 2.24
+     - 3.47
+     - 32
+     - 1.1
+     - -1.48
+     - 0.70
+   * - fs
+     - 30.89
+     - 29.13
+     - 30.66, 30.64
+     - 1.52
+     - 1.32
+     - 31
+     - 1.9
+     - 0.67
+     - 0.55
+
+ss_cold's negative null margin comes from the three extracted samples whose operating
+point converged only through source stepping (pending row ``wangle:tool:compare``).
 
 Costs on 2 cores
 ----------------

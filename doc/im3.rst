@@ -40,9 +40,9 @@ plan's amplitude at the output. The tones then rise on a raised cosine over 1 us
 for another 1 us, and one period of the tone spacing (6.67 us) is recorded at 3200
 samples. A sine switched on at full amplitude leaves a tail of about 1/(w tau) of itself
 in every slow high-pass of the block, the array's coupled gates and the output stage's
-floating gates. At fs that tail read as a drift of 20 uV in the lower product, and the
-raised cosine takes it below 2 uV. Tones and products sit on exact bins of the record.
-IM3 is the worse of 2f1-f2 and 2f2-f1 in dBc, against the mean of the two tones.
+floating gates. At fs, code 31, that tail read as a drift of 20 uV in the lower product,
+and the raised cosine takes it below 2 uV (runs of 2026-12-20). Tones and products sit on
+exact bins of the record. IM3 is the worse of 2f1-f2 and 2f2-f1 in dBc, against the mean of the two tones.
 
 A record is no figure in three cases, and each counts as past the null in the search.
 
@@ -109,7 +109,7 @@ Figures
 When the two lowest IM3 differ by less than the floor of 0.5 dB, the bench prints both
 codes and reports the one farther from M_opt as ``opt_code``. The floor can then fail the
 row but never pass it. The floor is twice the largest change of a record's IM3 between the
-time step and half of it, 0.24 dB, measured at tt, ss_cold and ff_cold.
+time step and half of it, in the section below.
 
 Accuracy
 --------
@@ -117,8 +117,39 @@ Accuracy
 ``make characterise`` runs the search at tt and at ss_cold, whose transients run longest,
 and then code 0 and ``opt_code`` again at half the time step. The improvement must agree
 within 1 dB between the two steps, or the command fails and the step must be shortened.
-Before this target existed, the same half-step runs at tt, ss_cold and ff_cold moved each
-record's IM3 by 0.02 to 0.24 dB, and the improvement at tt by 0.01 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - IM3 (dBc)
+     - at half the step
+     - change (dB)
+   * - tt
+     - 0
+     - -48.71
+     - -48.70
+     - 0.02
+   * - tt
+     - 31
+     - -73.65
+     - -73.62
+     - 0.03
+   * - ss_cold
+     - 0
+     - -51.41
+     - -51.41
+     - 0.00
+   * - ss_cold
+     - 33
+     - -74.48
+     - -74.48
+     - 0.00
+
+The improvement moves by 0.01 dB at tt and 0.005 dB at ss_cold (``make characterise``, run
+of 2026-12-20). The same half-step runs at ff_cold, codes 33 and 34, moved the IM3 by 0.18
+and 0.24 dB (runs of 2026-12-20 outside the target), the largest change seen.
 
 Results on the schematic
 ------------------------

@@ -9,7 +9,7 @@ four-phase 25% ring LO. The plan is the architecture document; the specification
 locked limits file `signoff/rxtile.limits.toml`.
 
 Commands run from the project's root as `python -m wangle COMMAND` (tables, spec, size,
-compare, netlist, null, settle). The Makefile runs them with `.venv/bin/python` and makes
+compare, netlist, null, settle, im3). The Makefile runs them with `.venv/bin/python` and makes
 `.venv` first when it is missing. The first look-up in a table parses its CSV and keeps
 the arrays in `build/cache/tables`, which later runs read instead while the CSV is
 unchanged.
@@ -34,11 +34,13 @@ unit's coupled gates, read from the capacitors of that extraction and committed 
 prediction beside ngspice) and `make compare-block` (bbtia's spec rows from the
 last `signoff run` beside the tool's predictions, the corners that the run does not
 measure taken by `signoff sim`, and the phase margin with the Miller capacitors halved).
-Two characterisations of
-the array on its bias `ngc_bias` run apart from CI and write their reports:
-`make null` (the null code over corners and fixed-seed mismatch, with rref at -1% and
-+1%) and `make settle` (the bias's settling with capacitance on rref, and the array's
-step 20 us after the supply or an enable rises).
+Three characterisations run apart from CI:
+`make null` (the array's null code on its bias over corners and fixed-seed mismatch, with
+rref at -1% and +1%), `make settle` (the bias's settling with capacitance on rref, and the
+array's step 20 us after the supply or an enable rises) and `make characterise` (the
+two-tone search at tt and ss_cold, with code 0 and the optimum again at half the time
+step). `wangle im3 specs/bbtia.toml --corner C` runs the two-tone bench of signoff at one
+corner outside it.
 
 ## Tools it needs
 
@@ -51,10 +53,11 @@ built yet, which CI prints.
 
 ## Layout of the tree
 
-    wangle/      the sizing, top down: size (the command), feedback, ota, bias, unit,
-                 array; below them device, passive, supply, lookup, tables, kit, theory,
-                 predicted, spec, sim; and compare, measure, netlist, pex, wiring, probe,
-                 null, settle
+    wangle/      the sizing, top down: size (the command), intermod (the two-tone
+                 prediction), feedback, ota, bias, unit, array; below them device,
+                 passive, supply, lookup, tables, kit, theory, predicted, spec, sim; and
+                 compare, measure, netlist, pex, wiring, probe, null, settle, im3 (the
+                 two-tone bench)
     specs/       bbtia.toml: the tile's inputs; targets and corners come from the limits
     design/      xschem schematics and symbols per cell, generated *_params.spice,
                  predicted.csv and wiring.csv
@@ -63,7 +66,8 @@ built yet, which CI prints.
     benches/     ngspice decks, and tian.py, the tian bench's post script
     signoff/     rxtile.toml, rxtile.limits.toml (locked copy), pending
     doc/         design_review.rst: the design review's findings and what covers each;
-                 ngc_bias.rst: the bias; ota.rst: the amplifier and the block
+                 ngc_bias.rst: the bias; ota.rst: the amplifier and the block; im3.rst:
+                 the two-tone bench and the IM3 optimum
     reports/     compare-CELL.md: the prediction-against-ngspice tables;
                  null-ngc_array.md and settle-ngc_bias.md: the characterisations; all
                  generated
