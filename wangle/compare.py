@@ -643,20 +643,26 @@ def source_noise(r_o: float, corner) -> float:
     return math.sqrt(2 * 4 * K_B * (corner.temp + 273.15) * r_o)
 
 
-def read_noise_runs(folder: Path, corners) -> dict[str, dict[str, float]]:
-    """Corner -> the noise bench's densities, from each corner's log folder/CORNER/run.log."""
+def read_logs(folder: Path, corners, log_name: str, bench: str, figures) -> dict[str, dict[str, float]]:
+    """Corner -> a bench's figures, from each corner's log folder/CORNER/log_name."""
     out = {}
     for c in corners:
-        log = folder / c.name / "run.log"
+        log = folder / c.name / log_name
         try:
             text = log.read_text()
         except OSError as exc:
-            raise sim.SimError(f"{log}: cannot read the noise bench's log: {exc.strerror}") from exc
-        got = dict(zip(NOISE_FIGURES, sim.need(sim.values(text), NOISE_FIGURES, str(log))))
-        for fig, v in got.items():
+            raise sim.SimError(f"{log}: cannot read the {bench} bench's log: {exc.strerror}") from exc
+        out[c.name] = dict(zip(figures, sim.need(sim.values(text), figures, str(log))))
+    return out
+
+
+def read_noise_runs(folder: Path, corners) -> dict[str, dict[str, float]]:
+    """Corner -> the noise bench's densities, from each corner's log folder/CORNER/run.log."""
+    out = read_logs(folder, corners, "run.log", "noise", NOISE_FIGURES)
+    for c in corners:
+        for fig, v in out[c.name].items():
             if not v > 0:
-                raise sim.SimError(f"{log}: {fig} = {v:g} is not a density")
-        out[c.name] = got
+                raise sim.SimError(f"{folder / c.name / 'run.log'}: {fig} = {v:g} is not a density")
     return out
 
 
@@ -716,15 +722,7 @@ IMPROVEMENT_TOLERANCE = 3.0
 
 def read_im3_runs(folder: Path, corners) -> dict[str, dict[str, float]]:
     """Corner -> the im3 bench's figures, from each corner's folder/CORNER/command.log."""
-    out = {}
-    for c in corners:
-        log = folder / c.name / "command.log"
-        try:
-            text = log.read_text()
-        except OSError as exc:
-            raise sim.SimError(f"{log}: cannot read the im3 bench's log: {exc.strerror}") from exc
-        out[c.name] = dict(zip(IM3_FIGURES, sim.need(sim.values(text), IM3_FIGURES, str(log))))
-    return out
+    return read_logs(folder, corners, "command.log", "im3", IM3_FIGURES)
 
 
 def im3_table(corners, predicted, runs, m_opt: float, code_bounds, null_bounds) -> tuple[str, list[str]]:

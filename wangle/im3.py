@@ -271,6 +271,17 @@ def guard_nodes(netlist_text: str, guards, instance: str = "x1", cell: str = "bb
 
 # decks
 
+# the source split about vdd/2 behind R_O a side, R_F and C_F closed on the outputs
+CLOSED_LOOP = """Esp sp cm vs 0 0.5
+Esn sn cm vs 0 -0.5
+Rop sp vinp {r_o}
+Ron sn vinn {r_o}
+Vfp vfbp voutp 0
+Vfn vfbn voutn 0
+X1 vinp vinn voutp voutn vfbp vfbn b0 b1 b2 b3 b4 b5 rref vdd 0 bbtia
+"""
+
+
 def _bits(code: int, vdd: float) -> list[str]:
     return [f"alter vb{i} dc={vdd if code >> i & 1 else 0:g}" for i in range(6)]
 
@@ -296,14 +307,7 @@ def admittance_deck(setup: str, plan: Plan, vdd: float, codes) -> str:
     ac ground, at each code. The loop stays closed at dc through the inductors."""
     lines = [_top(setup, plan) + f"""Rref rref 0 {{rref}}
 Vs vs 0 dc 0 ac 1
-Esp sp cm vs 0 0.5
-Esn sn cm vs 0 -0.5
-Rop sp vinp {{r_o}}
-Ron sn vinn {{r_o}}
-Vfp vfbp voutp 0
-Vfn vfbn voutn 0
-X1 vinp vinn voutp voutn vfbp vfbn b0 b1 b2 b3 b4 b5 rref vdd 0 bbtia
-Rref2 rref2 0 {{rref}}
+{CLOSED_LOOP}Rref2 rref2 0 {{rref}}
 Rop2 cm vinp2 {{r_o}}
 Ron2 cm vinn2 {{r_o}}
 Iin vinn2 vinp2 dc 0 ac 1
@@ -355,14 +359,7 @@ Vs2 vsum vs1 dc 0 ac 0 sin(0 0 {plan.f2_hz:.9g})
 * the tones rise on a raised cosine; the envelope is 1 at the ac run's operating point
 Venvelope envelope 0 dc 1 pwl({envelope()})
 Bs vs 0 v = v(vsum)*v(envelope)
-Esp sp cm vs 0 0.5
-Esn sn cm vs 0 -0.5
-Rop sp vinp {{r_o}}
-Ron sn vinn {{r_o}}
-Vfp vfbp voutp 0
-Vfn vfbn voutn 0
-X1 vinp vinn voutp voutn vfbp vfbn b0 b1 b2 b3 b4 b5 rref vdd 0 bbtia
-.control
+{CLOSED_LOOP}.control
 set num_threads=1
 * 1e15 ohm from every node to ground: the array's gates sit behind about 1e12 ohm, and
 * without it the op can settle in a wrong state
