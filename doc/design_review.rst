@@ -310,8 +310,14 @@ Findings
        optimum at 35.37 at ff_cold and 34.58 at sf. rref can lower the extracted null by
        about 0.75 code before fs's lowest mismatch sample leaves null_mismatch, and a faster
        amplifier (GBW 350 MHz) moves the predicted ff_cold optimum only to 34.99 while the
-       phase margin falls to 49.7 deg. The array's pair must be made more linear, which
-       redraws ngc_unit (pending row ``rxtile:spec:im3_code``).
+       phase margin falls to 49.7 deg. The array's pair must be made more linear. The
+       offset goes about as the square of the pair's gm/ID, and ``wangle size`` picks the
+       least tail current, which puts gm/ID at 22, the top of its range. With gm/ID at most
+       16 the unit needs 34.3 uA at ss_hot against its 31.7 uA share of the array's 2.0 mA,
+       and at most 13 leaves g_u beyond the tables' reach at ss_hot (``wangle size`` with
+       the range cut, runs of 2026-12-20). A more linear pair therefore needs a larger
+       current share for the array, within idd's 5 mA, and a redrawn ngc_unit (pending row
+       ``rxtile:spec:im3_code``).
    * - DR-19 guards named as the extraction drops them
      - The im3 transients guard bias and gate nodes by their schematic names, and the
        extraction erases every label of bbtia that is not a port, so the guard would void
@@ -485,17 +491,33 @@ Measured on 2026-12-19 and 2026-12-20 on this project's machine, with cores limi
      - 0.17 s ngc_unit, 0.20 s ngc_array
      - one core, run of 2026-12-20
    * - ``wangle size`` (ngc_unit, ngc_bias with its mismatch and corner solves, ota, and
-       C_F with the loop's predictions), with the parsed tables that ``make tables`` keeps
-     - 16.2 s, against 5 min 12 s for the sizing as it stood before its look-ups kept
-       their curves and answers; a run that must parse the 30 CSV files itself takes
-       about 20 s more
-     - one core, the two runs back to back, run of 2026-12-20
+       C_F with the loop's predictions, and the two-tone prediction with its six ngspice
+       runs of the output stage), with the parsed tables that ``make tables`` keeps
+     - 26.7 s, against 16.2 s before the two-tone prediction and 5 min 12 s before the
+       look-ups kept their curves and answers; a run that must parse the 30 CSV files
+       itself takes about 20 s more
+     - one core, run of 2026-12-20
    * - ``signoff run signoff/rxtile.toml`` whole: DRC, LVS and pex of ngc_unit, ngc_array
        and ngc_bias, the row ``null_mismatch`` (60 samples at tt on the extraction),
-       bbtia's five rows on its schematic at six corners (psrr's 30 samples at tt), the
-       fault ``comp_cap_halved``
-     - DRC 154 s, LVS 73 s, pex 71 s, spec 228 s, faults 21 s
+       bbtia's seven rows on its schematic at six corners (psrr's 30 samples at tt), the
+       faults ``comp_cap_halved`` and ``unit_cell_double_width``
+     - DRC 138 s, LVS 114 s, pex 111 s, spec 383 s, faults 367 s
      - ``.ci/run``, 2 cores, run of 2026-12-20
+   * - the im3 bench's clean search, one corner: one AC run and 4 or 5 transients of
+       8.7 us (tt 4, ss_cold 4, ss_hot 4, ff_cold 5, sf 5, fs 4)
+     - 40 to 53 s of transients a corner, 6 to 14 s each; the spec check took 383 s on 2
+       cores against 228 s in the run before the bench, so the bench adds about 155 s,
+       within the plan's 6 minutes
+     - ``.ci/run``, 2 cores, run of 2026-12-20
+   * - the unit-cell fault: the rebuild with ``make netlists layout pex`` and the im3 row
+       at six corners, 5 or 6 transients a corner (6 at sf)
+     - about 346 s of the faults check's 367 s on 2 cores, within the plan's 12 minutes
+       for every fault
+     - ``.ci/run``, 2 cores, run of 2026-12-20
+   * - ``make characterise``: the search at tt and ss_cold and code 0 and the optimum at
+       half the step
+     - 42 s and 43 s of search transients, and 38 s and 36 s for the two half-step ones
+     - one core, run of 2026-12-20
    * - ``make null`` (36 runs: 6 corners, 2 views, 2 values of rref with 30 samples each,
        and a nominal run a corner and view), outside CI
      - 280 s on 4 workers
@@ -522,9 +544,9 @@ Measured on 2026-12-19 and 2026-12-20 on this project's machine, with cores limi
        netlist; 0.5 us in 36.1 s on the flat extraction
      - ``python -m wangle.probe`` at tt, one core, three runs each (one on the flat)
    * - ``.ci/run`` whole on a clean clone, HOME empty (setup, tables and their parsed
-       copies, size, netlists, layout, pex, compare, wiring, sign-off, compare-block,
-       pytest)
-     - 12 min 38 s
+       copies, size, netlists, layout, pex, compare, wiring, sign-off with the im3 bench
+       and both faults, compare-block, pytest)
+     - 22 min 32 s
      - ``taskset -c 0,1``, run of 2026-12-20
 
 The combined library loads in a quarter of a second, so one process a bench and corner
