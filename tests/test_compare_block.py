@@ -216,8 +216,58 @@ def test_source_noise_by_hand(corner, hand):
     assert compare.source_noise(180.0, corner) == pytest.approx(hand, rel=1e-5, abs=0)
 
 
-def test_read_noise_runs_of_a_whole_log(cases):
-    got = compare.read_noise_runs(cases / "noise", [TT])
+# the noise bench's log as signoff sim leaves it: tt whole with round densities, ss_cold
+# ending at the bench's error before a density, ss_hot with a letter O for a zero
+NOISE_LOGS = {
+    "tt": """
+Circuit: * run at tt, 1.2 v, 27 c
+
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+No. of Data Rows : 1
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+No. of Data Rows : 1
+inoise_code_0 = 1.2000000000e-08
+inoise_code_31 = 4.5000000000e-09
+penalty_db = -8.519374645e+00
+Note: Simulation executed from .control section 
+""",
+    "ss_cold": """
+Circuit: * run at ss_cold, 1.14 v, -40 c
+
+Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+
+No. of Data Rows : 1
+Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+Error: bbtia_noise: no input-referred density at code 31
+""",
+    "ss_hot": """
+Circuit: * run at ss_hot, 1.14 v, 85 c
+
+Doing analysis at TEMP = 85.000000 and TNOM = 27.000000
+
+No. of Data Rows : 1
+Doing analysis at TEMP = 85.000000 and TNOM = 27.000000
+
+No. of Data Rows : 1
+inoise_code_0 = 1.4000000000e-08
+inoise_code_31 = 4.9000000000e-O9
+penalty_db = -9.118639112e+00
+Note: Simulation executed from .control section 
+""",
+}
+
+
+def noise_logs(tmp_path):
+    for corner, text in NOISE_LOGS.items():
+        (tmp_path / "noise" / corner).mkdir(parents=True)
+        (tmp_path / "noise" / corner / "run.log").write_text(text)
+    return tmp_path / "noise"
+
+
+def test_read_noise_runs_of_a_whole_log(tmp_path):
+    got = compare.read_noise_runs(noise_logs(tmp_path), [TT])
     assert got == {"tt": {"inoise_code_0": 1.2e-8, "inoise_code_31": 4.5e-9}}
 
 
@@ -226,9 +276,9 @@ def test_read_noise_runs_of_a_whole_log(cases):
     (HOT, "ss_hot/run.log: no value printed for inoise_code_31"),
     (Corner("fs", "fs", 1.2, 27), "fs/run.log: cannot read the noise bench's log"),
 ])
-def test_read_noise_runs_fails_on_a_missing_or_garbled_figure(cases, corner, match):
+def test_read_noise_runs_fails_on_a_missing_or_garbled_figure(tmp_path, corner, match):
     with pytest.raises(sim.SimError, match=match):
-        compare.read_noise_runs(cases / "noise", [TT, corner])
+        compare.read_noise_runs(noise_logs(tmp_path), [TT, corner])
 
 
 @pytest.mark.parametrize("value", ["0.0", "-1.2e-08"])
@@ -243,8 +293,8 @@ def noise_predictions(corner="tt"):
     return {("inoise_code_0", corner): {"predicted": 1.1e-8}, ("inoise_code_31", corner): {"predicted": 4e-9}}
 
 
-def test_noise_table_from_the_case_logs(cases):
-    densities = compare.read_noise_runs(cases / "noise", [TT])
+def test_noise_table_from_the_bench_logs(tmp_path):
+    densities = compare.read_noise_runs(noise_logs(tmp_path), [TT])
     text = compare.noise_table([TT], noise_predictions(), densities, 180.0)
     lines = text.splitlines()
     assert lines[3].split() == ["corner", "predicted", "schematic", "predicted", "schematic", "alone"]
@@ -339,22 +389,20 @@ def test_read_im3_runs_of_a_missing_log(tmp_path):
         compare.read_im3_runs(im3_logs(tmp_path, corner="ss_cold"), [TT])
 
 
-@pytest.mark.parametrize("opt,missed", [(31.35 + 0.99, False), (31.35 + 1.01, True),
-                                        (31.35 - 0.99, False), (31.35 - 1.01, True)])
-def test_im3_table_holds_the_optimum_within_a_code_on_either_side(tmp_path, opt, missed):
+@pytest.mark.parametrize("figure,value,miss", [
+    ("opt_code", 31.35 + 0.99, None), ("opt_code", 31.35 + 1.01, "im3 optimum at tt"),
+    ("opt_code", 31.35 - 0.99, None), ("opt_code", 31.35 - 1.01, "im3 optimum at tt"),
+    ("improvement", 24.94 + 2.99, None), ("improvement", 24.94 + 3.01, "im3 improvement at tt"),
+    ("improvement", 24.94 - 2.99, None), ("improvement", 24.94 - 3.01, "im3 improvement at tt"),
+])
+def test_im3_table_holds_each_prediction_within_its_tolerance_on_either_side(tmp_path, figure, value, miss):
     runs = compare.read_im3_runs(im3_logs(tmp_path), [TT])
-    text, misses = compare.im3_table([TT], im3_predicted(opt_code=opt), runs, 31.11, (29.1, 33.1), (29.5, 33.5))
-    assert any("im3 optimum at tt" in m for m in misses) is missed
+    text, misses = compare.im3_table([TT], im3_predicted(**{figure: value}), runs, 31.11, (29.1, 33.1),
+                                     (29.5, 33.5))
+    assert misses == ([] if miss is None else [m for m in misses if m.startswith(miss)])
+    assert (miss is None) is (not misses)
     # the invariant's figure, opt_code - M_opt
     assert "-0.1" in text.splitlines()[4]
-
-
-@pytest.mark.parametrize("gain,missed", [(24.94 + 2.99, False), (24.94 + 3.01, True),
-                                         (24.94 - 2.99, False), (24.94 - 3.01, True)])
-def test_im3_table_holds_the_improvement_within_three_db(tmp_path, gain, missed):
-    runs = compare.read_im3_runs(im3_logs(tmp_path), [TT])
-    _, misses = compare.im3_table([TT], im3_predicted(improvement=gain), runs, 31.11, (29.1, 33.1), (29.5, 33.5))
-    assert any("im3 improvement at tt" in m for m in misses) is missed
 
 
 def test_im3_table_margins(tmp_path):
@@ -372,10 +420,3 @@ def test_im3_table_without_a_prediction_fails(tmp_path):
     del predicted[("opt_code", "tt")]
     with pytest.raises(sim.SimError, match="no prediction of the null, optimum and improvement"):
         compare.im3_table([TT], predicted, runs, 31.11, (29.1, 33.1), (29.5, 33.5))
-
-
-@pytest.mark.parametrize("value,low,high,expected", [(30.0, 29.1, 33.1, 0.9), (32.5, 29.1, 33.1, 0.6),
-                                                     (29.1, 29.1, 33.1, 0.0), (29.0, 29.1, 33.1, -0.1),
-                                                     (33.2, 29.1, 33.1, -0.1)])
-def test_margin_to_the_nearer_bound(value, low, high, expected):
-    assert compare.margin(value, low, high) == pytest.approx(expected)

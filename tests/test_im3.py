@@ -613,14 +613,19 @@ def test_admittance_output_garbled_fails(tmp_path, ngspice_output, garble):
 
 # predicted offset
 
+def offset(corner, *path):
+    null, opt = im3.predicted_codes(corner, *path)
+    return opt - null
+
+
 def test_predicted_offset(cases):
-    assert im3.predicted_offset("tt", cases / "im3" / "predicted.csv") == pytest.approx(0.81)
-    assert im3.predicted_offset("ss_cold", cases / "im3" / "predicted.csv") == pytest.approx(-0.45)
+    assert offset("tt", cases / "im3" / "predicted.csv") == pytest.approx(0.81)
+    assert offset("ss_cold", cases / "im3" / "predicted.csv") == pytest.approx(-0.45)
 
 
 def test_predicted_offset_without_its_file_fails(tmp_path):
     with pytest.raises(Im3Error, match="cannot read"):
-        im3.predicted_offset("tt", tmp_path / "predicted.csv")
+        offset("tt", tmp_path / "predicted.csv")
 
 
 @pytest.mark.parametrize("change,match", [
@@ -633,12 +638,12 @@ def test_predicted_offset_garbled_fails(cases, tmp_path, change, match):
     path = tmp_path / "predicted.csv"
     path.write_text((cases / "im3" / "predicted.csv").read_text().replace(*change, 1))
     with pytest.raises(Im3Error, match=match):
-        im3.predicted_offset("tt", path)
+        offset("tt", path)
 
 
 def test_predicted_offset_at_a_missing_corner_fails(cases):
     with pytest.raises(Im3Error, match="no predicted null_code or opt_code at ff_hot"):
-        im3.predicted_offset("ff_hot", cases / "im3" / "predicted.csv")
+        offset("ff_hot", cases / "im3" / "predicted.csv")
 
 
 @pytest.mark.parametrize("change", [
@@ -649,12 +654,12 @@ def test_predicted_offset_row_cut_short_fails(cases, tmp_path, change):
     path = tmp_path / "predicted.csv"
     path.write_text((cases / "im3" / "predicted.csv").read_text().replace(*change, 1))
     with pytest.raises(Im3Error, match="predicted.csv"):
-        im3.predicted_offset("tt", path)
+        offset("tt", path)
 
 
 @pytest.mark.parametrize("corner", [c.name for c in SPEC.limits.corners])
 def test_predicted_offset_at_every_corner(corner):
-    assert math.isfinite(im3.predicted_offset(corner))
+    assert math.isfinite(offset(corner))
 
 
 def test_every_guard_names_a_node_of_the_schematic(root):

@@ -13,6 +13,7 @@ from wangle import bias, device, feedback, intermod, ota, passive, sim, unit
 from wangle.device import Device
 from wangle.intermod import SAMPLES, Cubic, IntermodError, Tones
 from wangle.spec import load_bbtia
+from test_feedback import network, point
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design"
@@ -144,22 +145,6 @@ def test_crossing_with_a_nan_fails():
 
 # the linear tones
 
-def hand_amplifier(**over):
-    v = dict(corner=TT, vbn=0.59, i_tail=170e-6, i_cmtail=85e-6, i_load=110e-6, i_q=500e-6,
-             i_copies=60e-6, o1=0.78, tail_v=0.4, cmtail_v=0.4, outg=0.67, loadg=0.36, balance=0.1,
-             gm1=1e-3, gds1=60e-6, gds_load=30e-6, gds_cmref=10e-6, gm_n=3e-3, gm_p=2.5e-3,
-             gds_n=100e-6, gds_p=100e-6, k_couple=0.8, c_in=0.0, c_gd1=0.0, c1=0.0, c2=0.0,
-             c_comp=0.0, noise_a=0.0, noise_o=0.0, swing=0.35, vout_min=0.2, vout_max=0.95,
-             headroom={})
-    v.update(over)
-    return ota.OtaPoint(**v)
-
-
-def loop(p):
-    return feedback.Network(TT, p, r_o=180.0, r_f=1500.0, c_f=0.0, r_sense=100e3, g_u=0.2e-3,
-                            c_on=0.0, c_off=0.0, noise_unit=0.0, psrr_currents={})
-
-
 def vgnd_over_output(n, f):
     """v_g/v_o from the first stage's and the output's rows with C_c alone."""
     p, s = n.ota, 2j * math.pi * f
@@ -175,7 +160,7 @@ def vgnd_over_output(n, f):
 # VGND is -(A1 gm2 - 1/R_F)/G_o = -(50 - 0.66667)/0.87667 = -56.274 at any code
 @pytest.mark.parametrize("code", [0, 31])
 def test_tones_by_hand(code):
-    t = intermod.tones(loop(hand_amplifier()), code, F1, F2, 0.2)
+    t = intermod.tones(network(point()), code, F1, F2, 0.2)
     for v in (t.low, t.high):
         assert abs(v[2]) == pytest.approx(0.2, rel=1e-12)
         assert v[0] == pytest.approx(v[2] / -56.274, rel=2e-4)
@@ -183,7 +168,7 @@ def test_tones_by_hand(code):
 
 
 def test_tones_with_c_c_at_each_tones_own_frequency():
-    n = loop(hand_amplifier(c_comp=1e-12))
+    n = network(point(c_comp=1e-12))
     t = intermod.tones(n, 20, F1, F2, 0.2)
     assert abs(t.low[2]) == pytest.approx(0.2, rel=1e-12)
     assert abs(t.high[2]) == pytest.approx(0.2, rel=1e-12)
@@ -203,7 +188,7 @@ def test_predict_takes_the_worse_product(monkeypatch, tmp_path, currents):
     array = (Cubic(1e-3, 0.0, 0.0, -1e-3), 1.0)
     monkeypatch.setattr(intermod, "pair_cubic", lambda n, unit_sizes, bias_point: array)
     monkeypatch.setattr(intermod, "output_stage", lambda n, s, t, f1, f2, folder: currents)
-    got = intermod.predict(loop(hand_amplifier()), None, None, None, F1, F2, 0.4, tmp_path)
+    got = intermod.predict(network(point()), None, None, None, F1, F2, 0.4, tmp_path)
     assert got.im3_dbc[0] == pytest.approx(-55.795, abs=2e-3)
     assert got.in_phase[0][currents.index(2e-6)] == pytest.approx(2 * got.in_phase[0][currents.index(1e-6)])
 

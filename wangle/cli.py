@@ -52,14 +52,7 @@ def main(argv: list[str] | None = None) -> int:
         elif cmd == "null":
             from .null import cli
         elif cmd == "im3":
-            from .im3 import Im3Error, cli as run_im3
-
-            def cli(rest):
-                try:
-                    return run_im3(rest)
-                except Im3Error as exc:
-                    print(f"wangle im3: {exc}", file=sys.stderr)
-                    return 1
+            from .im3 import cli
         else:
             print(f"wangle: unknown command {cmd!r}\n{USAGE}", file=sys.stderr)
             return 2

@@ -14,6 +14,7 @@ from pathlib import Path
 from . import array, measure, sim
 from .bias import NULL_MAX, NULL_MIN
 from .device import K_B
+from .intermod import margin
 from .spec import load_bbtia
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -770,11 +771,6 @@ def im3_table(corners, predicted, runs, m_opt: float, code_bounds, null_bounds) 
                  margin(drawn["null_code_drawn"]["predicted"], *null_bounds)]
         lines.append(f"{c.name:8} " + " ".join(f"{v:8.2f}" for v in cells))
     return "\n".join(lines), misses
-
-
-def margin(value: float, low: float, high: float) -> float:
-    """The least distance from value to its bounds, negative outside them."""
-    return min(value - low, high - value)
 
 
 def add_bbtia_column(measured, halved, densities, path: Path = BBTIA_PREDICTED, im3_runs=None) -> None:

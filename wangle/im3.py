@@ -11,7 +11,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import sim
-from .spec import BbtiaSpec, Corner, SpecError, load_bbtia, load_limits
+from .netlist import logical_lines
+from .spec import BbtiaSpec, Corner, SpecError, load_bbtia
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "bbtia.toml"
@@ -20,12 +21,11 @@ PARAMS = ROOT / "design" / "bbtia" / "bbtia_params.spice"
 GUARDS = ROOT / "design" / "bbtia" / "guard.csv"
 PREDICTED = ROOT / "design" / "bbtia" / "predicted.csv"
 
-CODE_MAX = 63
 # code 63 is judged at dc only; a transient there is never asked for
 TRAN_CODE_MAX = 62
 GAIN_CODES = (0, 31)
 TRANSIENTS_MAX = 6
-# a reached tone further than this from the plan's amplitude fails the run
+# a record whose tone misses the spec file's amplitude by more than this is no figure
 TONE_TOLERANCE = 0.02
 # samples in one period of the tones' spacing, and the settling before the record
 SAMPLES = 3200
@@ -36,7 +36,7 @@ SETTLE_S = 2e-6
 RISE_S = 1e-6
 # The record and the window CHECK_SAMPLES earlier, both of whole periods, must give the
 # same phasors. A tone or product that differs by more than this share of itself, and by
-# more than STATIONARY_FLOOR of the plan's amplitude, marks the record as not stationary.
+# more than STATIONARY_FLOOR of the tone amplitude, marks the record as not stationary.
 STATIONARY_SHARE = 0.05
 STATIONARY_FLOOR = 1e-5
 CHECK_SAMPLES = 400
@@ -49,7 +49,7 @@ FLOOR_DB = 0.5
 BENCH_GUARDS = ("voutp", "voutn", "vinp", "vinn")
 
 
-class Im3Error(RuntimeError):
+class Im3Error(sim.SimError):
     """A bench run that failed or whose output can't be read."""
 
 
@@ -181,25 +181,14 @@ def analyse(samples, plan: Plan, code: int, drive=(0.0, 0.0), scale: int = 1) ->
 
 # netlist and guards
 
-def _logical_lines(text: str) -> list[str]:
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def subcircuits(text: str) -> dict[str, dict]:
     """Each subcircuit's ports, nodes and instances (name to subcircuit), lower case."""
     found = {}
     current = None
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
         head = words[0].lower()
         if head == ".subckt":
             current = {"ports": [w.lower() for w in words[2:] if "=" not in w],
@@ -368,7 +357,7 @@ set wr_singlescale
 shell rm -f record.txt vgnd.txt"""]
     lines += _bits(code, vdd)
     lines += [
-        "* each source set for the plan's amplitude at the output, from this code's gain",
+        "* each source set for its tone's amplitude at the output, from this code's gain",
         f"ac lin 3 {plan.f1_hz:.9g} {plan.f2_hz:.9g}",
         "let h = v(voutp,voutn)",
         f"let drive_low = {plan.amp_v:.9g}/abs(h[0])",
@@ -686,12 +675,6 @@ def accuracy(setup: Setup, plan: Plan, result: Result) -> tuple[list[str], bool]
     return lines, agree
 
 
-def predicted_offset(corner: str, path: Path = PREDICTED) -> float:
-    """The tool's predicted IM3 optimum less its predicted conductance null."""
-    null, opt = predicted_codes(corner, path)
-    return opt - null
-
-
 def predicted_codes(corner: str, path: Path = PREDICTED) -> tuple[float, float]:
     """The tool's predicted conductance null and IM3 optimum."""
     try:
@@ -757,6 +740,7 @@ def cli(argv: list[str] | None = None) -> int:
     try:
         result = search(setup, plan, offset, records=records, null_predicted=null_predicted)
     except Im3Error:
+        # the records so far, with no figure signoff could read as the bench's
         for line in report_records(records):
             print(line.replace(" = ", ": "), flush=True)
         raise
@@ -773,7 +757,7 @@ def cli(argv: list[str] | None = None) -> int:
 def main() -> int:
     try:
         return cli()
-    except (Im3Error, sim.SimError, SpecError) as exc:
+    except (sim.SimError, SpecError) as exc:
         print(f"im3: {exc}", file=sys.stderr)
         return 1
 

@@ -1,7 +1,6 @@
 from __future__ import annotations
 
 import cmath
-import csv
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -270,21 +269,18 @@ def margin(value: float, low: float, high: float) -> float:
     return min(value - low, high - value)
 
 
-def print_table(spec: BbtiaSpec, networks: list[Network], path: Path) -> None:
-    """The two-tone predictions, and each corner's margins of the drawn block's optimum to
-    im3_code and of its null to null_mismatch."""
-    got = {}
-    with open(path, newline="") as fh:
-        for r in csv.DictReader(line for line in fh if not line.startswith("#")):
-            got[(r["figure"], r["corner"])] = float(r["predicted"])
+def print_table(spec: BbtiaSpec, rows: list[dict]) -> None:
+    """The two-tone predictions of predictions(), and each corner's margins of the drawn
+    block's optimum to im3_code and of its null to null_mismatch."""
+    got = {(r["figure"], r["corner"]): float(r["predicted"]) for r in rows}
     code_row = spec.limits.row("im3_code")
     low, high = code_row["min"], code_row["max"]
     print(f"bbtia two tones: M_opt {spec.m_opt:.2f}; margins of the drawn block's optimum to im3_code "
           f"{low:g} to {high:g} and of its null to null_mismatch {NULL_MIN:g} to {NULL_MAX:g}")
     print(f"{'corner':8} {'null':>6} {'opt':>6} {'offset':>6} {'best':>4} {'im3_0':>6} {'im3_31':>6} "
           f"{'gain_dB':>7} {'null_drawn':>10} {'opt_drawn':>9} {'opt_margin':>10} {'null_margin':>11}")
-    for n in networks:
-        c = n.corner.name
+    for corner in spec.limits.corners:
+        c = corner.name
         g = {f: got[(f, c)] for f in ("null_code", "opt_code", "opt_offset", "best_code", "im3_code_0",
                                       "im3_code_31", "improvement", "null_code_drawn", "opt_code_drawn")}
         print(f"{c:8} {g['null_code']:6.2f} {g['opt_code']:6.2f} {g['opt_offset']:6.2f} "

@@ -24,9 +24,13 @@ def cli(argv: list[str]) -> int:
     r_f, r_sense, r_divide = r["rf"], r["sense"], r["divide"]
     bias_sizes, bias_points, avt = bias.size_bias(spec, sizes, wiring, r_f, rf_l, out.parent / "ngc_bias")
     ota_sizes, ota_points = ota.size_ota(spec, sizes, bias_points, r_f, r_sense, out.parent / "ota")
-    networks = feedback.size_feedback(
-        spec, sizes, points, bias_sizes, bias_points, ota_sizes, ota_points, avt, r_f, rf_l, r_sense,
-        r_divide, out.parent / "bbtia",
-        more=lambda networks: intermod.predictions(spec, networks, sizes, points, ota_sizes, bias_points))
-    intermod.print_table(spec, networks, out.parent / "bbtia" / "predicted.csv")
+    two_tone: list[dict] = []
+
+    def more(networks):
+        two_tone.extend(intermod.predictions(spec, networks, sizes, points, ota_sizes, bias_points))
+        return two_tone
+
+    feedback.size_feedback(spec, sizes, points, bias_sizes, bias_points, ota_sizes, ota_points, avt, r_f,
+                           rf_l, r_sense, r_divide, out.parent / "bbtia", more=more)
+    intermod.print_table(spec, two_tone)
     return 0
