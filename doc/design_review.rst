@@ -306,9 +306,11 @@ Findings
        the conductance null of 29.53. ``wangle size`` predicts the optimum at every corner
        (``wangle/intermod.py``), 0.77 below to 1.30 codes above the schematic's in-phase
        nulls (table below). The two products null within 0.1 code of each other at 0.4 V
-       and at 0.2 V a tone. Open for the centring: the tool predicts the drawn block's
-       optimum at 35.37 at ff_cold and 34.58 at sf. rref can lower the extracted null by
-       about 0.75 code before fs's lowest mismatch sample leaves null_mismatch, and a faster
+       and at 0.2 V a tone. Open for the centring. With the drawn array and bias the row
+       fails at ss_cold, ff_cold and sf. The tool predicts the drawn block's optimum at
+       35.37 at ff_cold and 34.58 at sf, and at 32.79 at ss_cold, which passes where the
+       drawn parts fail. rref can lower the extracted null by about 0.75 code before fs's
+       lowest mismatch sample leaves null_mismatch, and a faster
        amplifier (GBW 350 MHz) moves the predicted ff_cold optimum only to 34.99 while the
        phase margin falls to 49.7 deg. The array's pair must be made more linear. The
        offset goes about as the square of the pair's gm/ID, and ``wangle size`` picks the
@@ -447,6 +449,10 @@ by opt_code and for the drawn block by the tool's prediction.
      - 1.9
      - 0.67
      - 0.55
+
+With the drawn array and bias in place of the schematic's, im3_code fails at ss_cold,
+ff_cold and sf. The tool's prediction for the drawn block passes ss_cold, where the drawn
+parts fail it, so the positive margin in that column at ss_cold does not hold.
 
 ss_cold's negative null margin comes from the three extracted samples whose operating
 point converged only through source stepping (pending row ``wangle:tool:compare``).

@@ -33,7 +33,10 @@ Ports
    * - ready
      - out
      - Low while the reference starts, high a few microseconds after its current is up.
-       While it is low, a tie in every unit holds the coupled gates at vbg.
+       While it is low, a tie in every unit holds the coupled gates at vbg. The supply
+       has settled by then after a ramp as fast as the settle bench's, 1 us (Results).
+       After a slower ramp, ready rises and releases the coupled gates before it has
+       settled.
    * - vdd, vss
      - inout
      - Supply.
@@ -143,10 +146,17 @@ The reference is stable with 0, 10 and 50 pF on rref at every corner. After a st
 code from 0 to 63 and after a 5 uA pulse drawn from rref it settles into 0.1% within
 0.35 us, with no ringing left (report ``settle-ngc_bias.md``, run of 2026-12-20).
 
-After the supply rises at ss_cold, ready rises at 8.56 us on the extraction, and 20 us
-after the ramp's start the step at code 31 is within 0.1% of its settled value. After the
-group of 32 is enabled at ss_cold (code 31 to 63), the extracted step is 0.1% below its
-settled value 20 us later, at 0.1925 mS. The enable lines and the pair's source run past
-both coupled gates of a unit alike, so the kick they give the gates is common mode. At tt
-the schematic's step is 5.0% to 5.1% above 0.2 mS, settled and at 20 us alike, which is
-the schematic's offset above.
+After the supply rises from 0 V to VDD in 1 us at ss_cold, the settle bench's ramp, ready
+rises at 8.56 us on the extraction, and 20 us after the ramp's start the step at code 31
+is within 0.1% of its settled value. These start-up figures hold for that ramp or a
+faster one. After a slower ramp, ready rises and the ties release the coupled gates while
+the supply is still rising. The gates keep their charge and return only through the
+pseudo-resistors, whose time constant reaches 0.4 s (the same report, Start-up). Until
+they recover, the supply current and the IM3 improvement stay off the tables. The
+recovery takes far longer than the start-up and is longest at the cold corners.
+
+After the group of 32 is enabled at ss_cold (code 31 to 63), the extracted step is 0.1%
+below its settled value 20 us later, at 0.1925 mS. The enable lines and the pair's source
+run past both coupled gates of a unit alike, so the kick they give the gates is common
+mode. At tt the schematic's step is 5.0% to 5.1% above 0.2 mS, settled and at 20 us
+alike, which is the schematic's offset above.

@@ -28,6 +28,12 @@ so the amplifier's currents follow the constant-gm reference.
 (cap_mim_m3_1) from each virtual ground to its feedback pin. C_F's top plate is on the
 virtual ground.
 
+The tool predicts the highest code at which the closed loop is stable, ``stable_max`` of
+``wangle size`` (run of 2026-12-20). It is 54 at tt, ss_hot, sf and fs, 57 at ff_cold and
+58 at ss_cold, so codes 0 to 54 are for use at every corner. Above the null the net
+conductance at the virtual grounds is negative, and the loop's margin falls as the code
+rises. Code 63 oscillates at tt and at ss_cold and serves only as a DC operating point.
+
 Ports
 -----
 
@@ -42,7 +48,8 @@ Ports
      - virtual grounds, driven through R_O by the bench or the tile
    * - bbtia
      - ``voutp voutn``
-     - amplifier outputs
+     - amplifier outputs, unloaded in every bench; 5 pF from each output to ground fails
+       the pm row
    * - bbtia
      - ``vfbp vfbn``
      - far ends of R_F and C_F, joined to ``voutp voutn`` outside the block
@@ -103,7 +110,9 @@ Benches
 -------
 
 Each bench instantiates ``bbtia`` and joins ``vfbp vfbn`` to ``voutp voutn``, except the
-tian bench, which probes between them.
+tian bench, which probes between them. No bench loads ``voutp`` or ``voutn``, so every
+figure is that of unloaded outputs. A load moves the output pole down and takes phase
+margin at code 35, and 5 pF from each output to ground puts it under the pm row's 45 deg.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +135,7 @@ tian bench, which probes between them.
      - source gain over supply gain at 1 MHz, code 31
    * - ``benches/bbtia_op.sp``
      - ``idd_ma``
-     - supply current at code 63
+     - supply current at the DC operating point of code 63
 
 The array's high-pass corner lies below 10 kHz, so at true DC the array adds nothing and
 T is positive at code 35. The tian bench therefore reads T's sign at 100 kHz.
@@ -139,6 +148,15 @@ C_F of 2 by 2 units and, for psrr away from tt and for pm with C_c/2, from
 ``make compare-block`` of the same day (``reports/compare-bbtia.md``). Each cell gives
 the schematic's figure and, after the slash, the tool's prediction. psrr is the least of
 30 mismatch samples.
+
+Every bench starts from the DC operating point, and the figures hold after a supply ramp
+as fast as the settle bench's, from 0 V to VDD in 1 us (ngc_bias, Results). After a
+slower ramp ``ready`` rises while the supply is still rising, and the ties release the
+array's coupled gates and the output pfets' coupled gates ``qp`` and ``qn`` before the
+supply has settled. Those gates keep their charge and return only through the
+pseudo-resistors. Until they recover, the supply current and the IM3 improvement stay off
+the tables. The recovery takes far longer than the start-up and is longest at the cold
+corners.
 
 .. list-table::
    :header-rows: 1
@@ -192,6 +210,9 @@ the schematic's figure and, after the slash, the tool's prediction. psrr is the 
      - -8.15 / -8.97
      - 55.97 / 56.81
      - 3.21 / 3.31
+
+The idd column is the current of code 63's DC operating point, which is unstable at tt
+and at ss_cold.
 
 Every row holds at every corner on the schematic. With the Miller capacitors halved the
 phase margin falls to 44.90 deg at fs and stays at 45.2 deg or more at the other corners,
