@@ -150,13 +150,11 @@ the schematic's figure and, after the slash, the tool's prediction. psrr is the 
 30 mismatch samples.
 
 Every bench starts from the DC operating point, and the figures hold after a supply ramp
-as fast as the settle bench's, from 0 V to VDD in 1 us (ngc_bias, Results). After a
-slower ramp ``ready`` rises while the supply is still rising, and the ties release the
-array's coupled gates and the output pfets' coupled gates ``qp`` and ``qn`` before the
-supply has settled. Those gates keep their charge and return only through the
-pseudo-resistors. Until they recover, the supply current and the IM3 improvement stay off
-the tables. The recovery takes far longer than the start-up and is longest at the cold
-corners.
+as fast as the settle bench's, from 0 V to VDD in 1 us. After a slower ramp ``ready``
+releases the array's coupled gates and the output pfets' coupled gates ``qp`` and ``qn``
+before the supply has settled. The supply current and the IM3 improvement then stay off
+the tables until those gates recover through the pseudo-resistors, far later than the
+start-up and latest at the cold corners (ngc_bias, Results).
 
 .. list-table::
    :header-rows: 1
